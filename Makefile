@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists sequencer harvest test clean
+
+all: netlists sequencer
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/cells $*.sch
+	@test -s $@
+
+sequencer: build/sequencer.spice
+
+build/sequencer.spice: rtl/sequencer.sv rtl/synth.ys
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/sequencer.synth.log -s rtl/synth.ys
+
+harvest: all
+	signoff sim signoff/harvester.toml harvest --corner tt
+
+test: all
+	python3 -m pip install -q -r requirements.txt
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirement and the plan. A second reading of the plan added S1 to S5. The table keeps each failing case, its severity, the fix and the test or run that covers it. Where the covering test is not built yet, the row says so and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Storage at 3.3 V with VDD absent leaves the level shifters in random states, so PBAT and NX can close together and discharge storage through the inductor.
+     - breaks the circuit
+     - The supervisor senses VDD on its own and forces SAFE after the level shifters while VDD is below about 0.8 V. PBAT and PINV close only with its storage-domain enable.
+     - safety configuration, bench vdd_absent (storage current under 1 uA, SAFE held)
+   * - R2
+     - EN falls at the end of INVEST or at the DRAIN_N current peak, and only NY carries the current, so a pad is driven a junction outside the rails.
+     - breaks the circuit
+     - SAFE opens PBAT and PINV first, then closes the NMOS halves of SAX and SBX with SAY, SBY, NX and NY, so the current circulates through large switches.
+     - safety configuration, bench en_drop (every pad within -0.3 V and VSTO + 0.3 V)
+   * - R3
+     - EN rises while the source current is negative, PA is released falling and clamps below ground, and the first peak is lost.
+     - breaks a locked row
+     - The detector flags a falling pad and the sequencer moves to the other hold. SAFE holds the sequencer in reset until the reference is ready.
+     - startup bench at two source phases 180 degrees apart; sequencer testbench
+   * - R4
+     - The clock stops during INVEST, or the sensor never fires, so PBAT or PINV stays closed and the inductor current ramps.
+     - breaks the circuit
+     - A storage-domain watchdog forces SAFE and raises FAULT until EN falls.
+     - safety configuration, bench clock_stop (inductor current under 0.1 A, FAULT raised, pads inside the rails)
+   * - R5
+     - The old halt band reached 3.40 V and depended on the MOS reference's PTAT term.
+     - breaks the circuit
+     - Trip band 3.22 to 3.30 V from an npn13G2 delta-VBE current and a VBE, with one resistor type in the divider.
+     - control configuration, bench halt (trip voltage at every corner). The 20-seed run is not built yet.
+   * - R6
+     - INVEST ended by opening PBAT at 128 to 170% of the drain peak.
+     - breaks a locked row
+     - A separate switch PINV carries the investment, and PBAT opens only at the sensor's trip.
+     - harvest bench, zcs_residual over every opening of PBAT
+   * - R7
+     - The zero-current window is about one sigma of an untrimmed HV pair, and a fixed early-trip voltage spreads 2:1 over the corners.
+     - breaks the circuit in silicon
+     - Auto-zero in the last clocks of each drain and a threshold from a scaled replica of PBAT.
+     - interface configuration, bench delivery at every corner. The 20-seed run is not built yet.
+   * - R8
+     - The detector's capacitors see the drain and dump steps and leave its input clamped or charged.
+     - breaks the circuit
+     - The input is held at its operating point while the detector is off and released a few clocks into each hold, with the arming cleared.
+     - peak bench, which fires after real drain and dump edges
+   * - R9
+     - SAX and SBX pass a pad well above ground, where body effect leaves little overdrive.
+     - breaks a locked row
+     - Both are sized at their worst terminal voltage, SBX as a mostly NMOS transmission gate.
+     - power configuration, bench switch (Ron against terminal voltage); efficiency row
+   * - R10
+     - One loop resistance in the loss arithmetic overstates net energy at the slow corners.
+     - breaks a locked row
+     - The model integrates each quarter period with Ron tables from the switch bench.
+     - model_agreement row. The model is not built yet.
+   * - R11
+     - Break-before-make gaps of a whole clock at the current-interrupting changes cost 3.4 nJ a period, and shortening them opened a shoot-through path.
+     - breaks a locked row
+     - Gaps are made by the storage-domain interlock of the drivers. PBAT and PINV are interlocked against NY, SAY and SBY.
+     - power configuration, bench drain (body-diode time at each commutation); efficiency row
+   * - R12
+     - The budget had no leakage.
+     - degrades margin
+     - A leakage line per corner.
+     - harvest bench prints the idle storage current from a hold phase at every corner
+   * - R13
+     - Whole-circuit runs did not fit CI's time, and a free-running clock forced many time steps.
+     - degrades CI
+     - The bench clock places no breakpoints while CLK_REQ is low.
+     - CPU time of each bench, recorded in the README
+   * - R14
+     - QUARTER 37 leaves 0.13 to 0.15 V on CP after each drain.
+     - degrades margin
+     - QUARTER is chosen from the drain bench.
+     - power configuration, bench drain (residual CP voltage for 37 and 38)
+   * - S1
+     - With storage at the halt threshold the drain is skipped, and the free pad's later fall raises the falling flag, so the sequencer moves to the other hold and grounds a charged pad.
+     - breaks the circuit
+     - The falling flag is honoured only between leaving reset and the first peak that led to a drain. A skipped drain clears the arming and stays in the same hold.
+     - sequencer testbench (halt case). A halted period on transistors is not run yet.
+   * - S2
+     - Entering SAFE during a hold closes every bridge switch across the charged transducer, and the grounded pad is driven below ground.
+     - breaks the circuit
+     - Not fixed yet. The fix is to keep the grounded pad's switch closed and discharge the free pad through a few kilohms before the other switches close.
+     - not built; listed in signoff/pending
+   * - S3
+     - VDD dips with EN held high, the sequencer wakes in an arbitrary state and SAFE is released into it.
+     - breaks the circuit
+     - SAFE resets the sequencer asynchronously, and SAFE is released only once VDD is present, EN is high and the reference is ready.
+     - safety configuration, bench vdd_absent (VDD absent then ramped). A dip with EN held high is not run yet.
+   * - S4
+     - The driver gap at LX leaves the inductor current no path, so LX leaves the rails at every current-interrupting change.
+     - breaks the circuit
+     - The LX side overlaps, since both its nodes are at 0 V. NX closes one clock before SBY and NY open, and SBX closes one clock before SAX and NX open. The gap stays on the LY side only.
+     - harvest bench, own rows on the lowest and highest of PA, PB and LX
+   * - S5
+     - No bench reaches the halt threshold, so a charge comparator that never trips passes.
+     - breaks the circuit
+     - A halt bench holds the trip to 3.22 to 3.30 V.
+     - control configuration, bench halt at every corner. The mismatch run and a halted period on transistors are not built yet.

@@ -1,0 +1,46 @@
+.subckt power_stage PA PB LX LY VSTO VCTL VSS SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H
++ SAFE_H TRIP_H PBAT_G PINV_G
+
+* DRIVERS
+* SAX, SBX and NX close under SAFE once PBAT and PINV are open. SAY, SBY and NY
+* also wait for them in normal operation, which makes the gap into DUMP.
+xsax_drv SAX_H SAFE_H PBAT_G PINV_G sax_g VCTL VSS gate_driver_x
+xsbx_ndrv SBX_H SAFE_H PBAT_G PINV_G sbx_gn VCTL VSS gate_driver_x
+xsbx_pdrv SBX_H SAFE_H sbx_gp VCTL VSS gate_driver_p
+xnx_drv NX_H SAFE_H PBAT_G PINV_G nx_g VCTL VSS gate_driver_x
+xsay_drv SAY_H SAFE_H PBAT_G PINV_G say_g VCTL VSS gate_driver_y
+xsby_drv SBY_H SAFE_H PBAT_G PINV_G sby_g VCTL VSS gate_driver_y
+xny_drv NY_H SAFE_H PBAT_G PINV_G ny_g VCTL VSS gate_driver_y
+
+* PBAT and PINV close only with NY, SAY and SBY gates low, which makes the gap
+* into each delivery. TRIP_H opens PBAT without the clock.
+xpbat_drv PBAT_H TRIP_H SAFE_H ny_g say_g sby_g PBAT_G VCTL VSS battery_driver
+xpinv_drv PINV_H SAFE_H ny_g say_g sby_g PINV_G VCTL VSS gate_driver_pinv
+
+* SWITCHES
+xsax PA LX sax_g VSS switch_sax
+xsbx PB LX sbx_gn sbx_gp VCTL VSS switch_sbx
+xsay PA LY say_g VSS switch_say
+xsby PB LY sby_g VSS switch_say
+xnx LX nx_g VSS switch_nx
+xny LY ny_g VSS switch_ny
+xpbat LY VSTO PBAT_G battery_switch
+xpinv LY VSTO PINV_G switch_pinv
+
+* WIRE LOADS
+* Gate nets run from the driver's last stage across the switch array.
+cw_sax_g sax_g VSS 150f    $ wire estimate 150 fF
+cw_sbx_gn sbx_gn VSS 300f  $ wire estimate 300 fF
+cw_sbx_gp sbx_gp VSS 300f  $ wire estimate 300 fF
+cw_say_g say_g VSS 100f    $ wire estimate 100 fF
+cw_sby_g sby_g VSS 100f    $ wire estimate 100 fF
+cw_nx_g nx_g VSS 100f      $ wire estimate 100 fF
+cw_ny_g ny_g VSS 20f       $ wire estimate 20 fF
+cw_pbat_g PBAT_G VSS 200f  $ wire estimate 200 fF
+cw_pinv_g PINV_G VSS 100f  $ wire estimate 100 fF
+* power nets between the switch arrays and the pads
+cw_pa PA VSS 500f          $ wire estimate 500 fF
+cw_pb PB VSS 500f          $ wire estimate 500 fF
+cw_lx LX VSS 500f          $ wire estimate 500 fF
+cw_ly LY VSS 500f          $ wire estimate 500 fF
+.ends
