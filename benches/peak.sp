@@ -4,12 +4,12 @@ peak: detector firing against the true peak after real drain and dump edges
 .include benches/source.sp
 
 * The switches follow the sequencer's phase table on a 62.5 ns grid, driven from bench
-* sources, and each drain starts 50 us after the source's zero crossing so that a late
+* sources, and each drain starts 300 us after the source's zero crossing so that a late
 * firing still lands ahead of it. Four holds are measured: positive after release,
 * negative after an invested dump, positive after a negative drain, negative with no investment.
 .param clock=62.5n quarter=38 invest=12 edge=2n vh={vdd}
 .param tdel1={1.0*sqrt(cpz*lind)/vdd} tdel2={2.2*sqrt(cpz*lind)/vdd}
-.param tp1={1.75m+50u} tp2={3.5m+50u} tp3={5.25m+50u} tp4={7.0m+50u}
+.param tp1={1.75m+300u} tp2={3.5m+300u} tp3={5.25m+300u} tp4={7.0m+300u}
 
 * first drain, investment and dump
 .param a1={tp1+clock} b1={a1+quarter*clock} d1={b1+clock} e1={d1+tdel1} f1={e1+clock}
@@ -71,7 +71,7 @@ cfall FALL_H 0 10f
 
 .control
 save v(PA) v(PB) v(PEAK_H) v(VCTL) i(vlmeter)
-tran 50n 7.1m 0 250n uic
+tran 50n 7.35m 0 5u uic
 let vcp = abs(v(PA) - v(PB))
 let vhalf = v(VCTL)[length(time) - 1]/2
 let worst = 0
@@ -82,7 +82,7 @@ foreach hold 1 2 3 4
   meas tran vfire find vcp at=$&tfire
   meas tran vtrue max vcp from=$&trelease to=$&tpeak
   let error = 100*(vtrue - vfire)/vtrue
-  let early_us = (tpeak - 50u - tfire)*1e6
+  let early_us = (tpeak - 300u - tfire)*1e6
   echo "hold $hold: fired $&early_us us ahead of the peak at $&vfire V of $&vtrue V, error $&error %"
   if error > worst
     let worst = error

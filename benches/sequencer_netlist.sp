@@ -1,19 +1,18 @@
 Sequencer netlist through reset, one peak and one positive drain
 * outputs carry 10 fF each, an estimate of a level_up input with its wire
 
-.param tclk = 62.5n
-
 * SUPPLIES
-* The clock gate has its own supply, so i(vdd) is the sequencer alone.
 Vdd vdd_core 0 {vdd_core}
-Vdd_clk vdd_clk 0 {vdd_core}
 
 * GATED CLOCK
-* The free-running source is gated by a kit clock-gate cell, as the chip will.
-Vclk clk_src 0 PULSE(0 {vdd_core} 0 2n 2n {tclk / 2 - 2n} {tclk})
-Rclk clk_src clk_free 1k
-Xgate clk_gated clk_free clk_req vdd_clk 0 sg13g2_lgcp_1
-Xbuf clk clk_gated vdd_clk 0 sg13g2_buf_8
+* The chip's 16 MHz clock runs only while CLK_REQ is high, with 2 ns edges behind 200 ohm,
+* the same clock as the macro's fixture.
+aclk clk_req_sense clk_raw clock_gate
+.model clock_gate square(cntl_array=[0 0.4 0.8 1.5] freq_array=[1 1 16e6 16e6] out_low=0
++ out_high={vdd_core} duty_cycle=0.5 rise_time=2n fall_time=2n)
+Rclk clk_raw clk 200
+Rclk_req clk_req clk_req_sense 1k
+Cclk_req clk_req_sense 0 20f
 
 * CONTROL INPUTS
 Ven en_src 0 PWL(0 0 100n 0 102n {vdd_core})
@@ -58,23 +57,24 @@ Cdet_run det_run 0 10f
 Czcs_az zcs_az 0 10f
 Czcs_en zcs_en 0 10f
 Cchg_en chg_en 0 10f
-Cclk_req clk_req 0 20f
 Cfull full 0 10f
 
+* The macro benches run with these options, so the cost per clock carries over.
 .option method=gear reltol=1e-4
-.save v(vdd_core) v(sax) v(sbx) v(say) v(sby) v(nx) v(ny) v(pbat) v(pinv) v(chg_en) v(zcs_az)
-+ v(det_run) v(clk_req) i(vdd)
+.save v(vdd_core) v(clk) v(sax) v(sbx) v(say) v(sby) v(nx) v(ny) v(pbat) v(pinv) v(chg_en)
++ v(zcs_az) v(det_run) v(clk_req) i(vdd)
 
 .control
-tran 1n 5.4u
+tran 20n 5.4u 0 1u
 let half = v(vdd_core)[0] / 2
+meas tran req_reset max v(clk_req) from=10n to=295n
 meas tran t_sax trig at=0 targ v(sax) val=$&half rise=1
 meas tran t_nx trig at=0 targ v(nx) val=$&half rise=1 td=1.5u
 meas tran pbat_width trig v(pbat) val=$&half rise=1 targ v(pbat) val=$&half fall=1
 meas tran chg_width trig v(chg_en) val=$&half rise=1 targ v(chg_en) val=$&half fall=1
 meas tran az_width trig v(zcs_az) val=$&half rise=1 targ v(zcs_az) val=$&half fall=1
-meas tran idle_before avg i(vdd) from=0.8u to=0.93u
-meas tran idle_after avg i(vdd) from=5.2u to=5.4u
+meas tran idle_before find i(vdd) at=0.9u
+meas tran idle_after find i(vdd) at=5.35u
 meas tran end_sax find v(sax) at=5.35u
 meas tran end_sbx find v(sbx) at=5.35u
 meas tran end_say find v(say) at=5.35u
@@ -84,20 +84,27 @@ meas tran end_ny find v(ny) at=5.35u
 meas tran end_pbat find v(pbat) at=5.35u
 meas tran end_req find v(clk_req) at=5.35u
 meas tran end_run find v(det_run) at=5.35u
+let high = v(clk) gt half
+let points = length(high)
+let rising = high[1,points - 1] gt high[0,points - 2]
+let clocks = mean(rising) * (points - 1)
 let drain_clocks = (t_nx - t_sax) / 62.5e-9
 let chg_clocks = chg_width / 62.5e-9
 let az_clocks = az_width / 62.5e-9
 let pbat_ns = 1e9 * pbat_width
-let highs = (end_say > half) + (end_ny > half) + (end_nx > half) + (end_run > half)
-let lows = (end_sax < half) + (end_sbx < half) + (end_sby < half) + (end_pbat < half) + (end_req < half)
-let hold_n_reached = (highs == 4) * (lows == 5)
+let req_in_reset = req_reset gt half
+let highs = (end_say gt half) + (end_ny gt half) + (end_nx gt half) + (end_run gt half)
+let lows = (end_sax lt half) + (end_sbx lt half) + (end_sby lt half) + (end_pbat lt half) + (end_req lt half)
+let hold_n_reached = (highs eq 4) and (lows eq 5)
 let idle_vdd_na = -1e9 * (idle_before + idle_after) / 2
 echo "drain_clocks = $&drain_clocks"
 echo "chg_clocks = $&chg_clocks"
 echo "az_clocks = $&az_clocks"
 echo "pbat_ns = $&pbat_ns"
+echo "req_in_reset = $&req_in_reset"
 echo "hold_n_reached = $&hold_n_reached"
 echo "idle_vdd_na = $&idle_vdd_na"
+echo "clocks = $&clocks"
 rusage totcputime
 .endc
 .end

@@ -216,3 +216,19 @@ C {lab_pin.sym} 620 1530 0 0 {name=l145 lab=FULL_H}
 C {lab_pin.sym} 580 1560 0 1 {name=l146 lab=FN}
 C {lab_pin.sym} 620 1590 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 620 1560 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1700 0 0 {name=MQ1T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1730 0 0 {name=lq0d lab=V1}
+C {lab_pin.sym} 280 1700 0 1 {name=lq0g lab=VBP}
+C {lab_pin.sym} 320 1670 0 0 {name=lq0s lab=VCTL}
+C {lab_pin.sym} 320 1700 0 0 {name=lq0b lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1700 0 0 {name=MQ2T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 0 {name=lq1d lab=V2B}
+C {lab_pin.sym} 580 1700 0 1 {name=lq1g lab=VBP}
+C {lab_pin.sym} 620 1670 0 0 {name=lq1s lab=VCTL}
+C {lab_pin.sym} 620 1700 0 0 {name=lq1b lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1700 0 0 {name=MQ3T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1730 0 0 {name=lq2d lab=B3}
+C {lab_pin.sym} 880 1700 0 1 {name=lq2g lab=VBP}
+C {lab_pin.sym} 920 1670 0 0 {name=lq2s lab=VCTL}
+C {lab_pin.sym} 920 1700 0 0 {name=lq2b lab=VCTL}
+T {Quarter-unit trickle into each diode so that no HBT sits at zero current while disabled, where the kit's model stops the simulator.} 280 1760 0 0 0.2 0.2 {}

@@ -107,3 +107,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - breaks the circuit
      - A halt bench holds the trip to 3.22 to 3.30 V.
      - control configuration, bench halt at every corner. The mismatch run and a halted period on transistors are not built yet.
+
+Status
+------
+
+The benches named above are built. The whole-macro ones (harvest, peak, startup, vdd_absent, en_drop and clock_stop) do not yet finish within their run limits, so R1 to R4, R6, R8, R12, S3 and S4 have a bench but no figure yet, and their rows stand in signoff/pending. The block benches for R5, R7, R9, R11 and R14 give figures at tt. The sequencer testbench covers the R3 and S1 logic in Icarus.

@@ -68,6 +68,10 @@ module sequencer_tb;
 
   assign #100 full_in = chg_en & storage_full;
 
+  // CLOCK REQUEST IN RESET
+  always @(posedge clk_req)
+    if (en !== 1'b1 || safe !== 1'b0) fail("clk_req rose in reset");
+
   // OUTPUT LOG
   logic [7:0] switches, last_switches;
   logic [7:0] log_set [0:255];
@@ -198,10 +202,12 @@ module sequencer_tb;
       unknown_outputs = unknown_outputs + 1;
       $display("UNKNOWN in reset");
     end
-    if (switches !== HOLD_P || det_run !== 1'b0 || clk_req !== 1'b1) fail("reset state");
+    if (switches !== HOLD_P || det_run !== 1'b0 || clk_req !== 1'b0) fail("reset state");
 
     en = 1'b1;
     #300 safe = 1'b0;
+    #1;
+    if (clk_req !== 1'b1) fail("clk_req not raised by the reset release");
     last_switches = switches;
     checking = 1'b1;
     wait_hold("after reset");
@@ -263,6 +269,7 @@ module sequencer_tb;
     #100 safe = 1'b1;
     #1;
     if (switches !== HOLD_P || det_run !== 1'b0) fail("safe did not reset");
+    if (clk_req !== 1'b0) fail("clk_req high under safe");
     checking = 1'b0;
     #500 safe = 1'b0;
     last_switches = switches;

@@ -19,7 +19,22 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-RESULTS_TABLE
+The whole-macro benches (harvest, peak and startup) do not finish yet within their run limits, so no figure of the specification's binding rows is measured. Every such row stands in signoff/pending with its reason. The block figures below come from the blocks' own benches on schematics at tt, run with `signoff sim` in this tree (the configuration and bench are named in the last column).
+
+| figure | limit | value | run and view |
+| --- | --- | --- | --- |
+| net energy per period with investment (harvest_typical) | at least 20 nJ | not measured | harvest, schematic, tt: stopped at its 12-minute limit |
+| switch on-resistance, SAX worst / SBX worst / PBAT | own bounds 5 / 3 / 2.5 ohm | 1.55 / 1.35 / 1.37 ohm | power/switch, schematic, tt |
+| residual CP voltage after a drain, QUARTER 37 / 38 | | 52 / 12 mV | power/drain, schematic, tt |
+| energy delivered from 11 nJ on CP, QUARTER 38 | | 9.55 nJ | power/drain, schematic, tt |
+| watchdog time | 1.5 to 3 us | 2.07 us | power/supervisor, schematic, tt |
+| reference settling after enable | at most 200 us | 54 us | control/reference, schematic, tt |
+| detector firing error, one seed | at most 5% | 1.56% | control/detector, schematic, tt |
+| charge comparator trip | 3.22 to 3.30 V | 3.2475 V | control/halt, schematic, tt |
+| zero-current residual at PBAT opening | at most 10% | 2.0% | interface/delivery, schematic, tt |
+| level_up delay | at most 20 ns | 1.8 ns | interface/level_shift, schematic, tt |
+
+CPU time at tt, one run each: switch 6 s, drain 82 s, supervisor 7 s, reference 2 s, detector 22 s, halt 32 s, level_shift 6 s, delivery 45 s. The harvest and startup benches were stopped at their limit. A development run of the whole macro with the sequencer co-simulated in Icarus (not a sign-off view) reached the first drain, delivery, investment and dump at tt in about 5 minutes of CPU time for 2.2 ms, and then had not reached 2.26 ms after 11 minutes of CPU time in the HOLD_N that follows.
 
 ## Getting started
 
