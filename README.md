@@ -19,7 +19,7 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-The whole-macro benches (harvest, peak and startup) do not finish yet within their run limits, so no figure of the specification's binding rows is measured. Every such row stands in signoff/pending with its reason. The block figures below come from the blocks' own benches on schematics at tt, run with `signoff sim` in this tree (the configuration and bench are named in the last column).
+The harvest and startup benches do not finish within their run limits, and in the peak bench, which runs to its end, the detector does not fire yet. No figure of the specification's binding rows is measured. Every such row stands in signoff/pending with its reason. The block figures below come from the blocks' own benches on schematics at tt, run with `signoff sim` in this tree (the configuration and bench are named in the last column).
 
 | figure | limit | value | run and view |
 | --- | --- | --- | --- |
@@ -34,7 +34,7 @@ The whole-macro benches (harvest, peak and startup) do not finish yet within the
 | zero-current residual at PBAT opening | at most 10% | 2.0% | interface/delivery, schematic, tt |
 | level_up delay | at most 20 ns | 1.8 ns | interface/level_shift, schematic, tt |
 
-CPU time at tt, one run each: switch 6 s, drain 82 s, supervisor 7 s, reference 2 s, detector 22 s, halt 32 s, level_shift 6 s, delivery 45 s. The harvest and startup benches were stopped at their limit. A development run of the whole macro with the sequencer co-simulated in Icarus (not a sign-off view) reached the first drain, delivery, investment and dump at tt in about 5 minutes of CPU time for 2.2 ms, and then had not reached 2.26 ms after 11 minutes of CPU time in the HOLD_N that follows.
+CPU time at tt, one run each: switch 6 s, drain 82 s, supervisor 7 s, reference 2 s, detector 22 s, halt 32 s, level_shift 6 s, delivery 45 s. The harvest and startup benches were stopped at their 12-minute limit. Development runs of the whole macro with the sequencer co-simulated in Icarus (not a sign-off view) reached the first drain, delivery, investment and dump at tt in about 5 minutes of CPU time for 2.2 ms, but none has finished a period yet. They stop with timestep too small (on a charge comparator HBT, or on the storage ammeter's branch) or slow down sharply in the HOLD_N after the dump.
 
 ## Getting started
 
