@@ -5,14 +5,8 @@ Sequencer netlist through reset, one peak and one positive drain
 Vdd vdd_core 0 {vdd_core}
 
 * GATED CLOCK
-* The chip's 16 MHz clock runs only while CLK_REQ is high, with 2 ns edges behind 200 ohm,
-* the same clock as the macro's fixture.
-aclk clk_req_sense clk_raw clock_gate
-.model clock_gate square(cntl_array=[0 0.4 0.8 1.5] freq_array=[1 1 16e6 16e6] out_low=0
-+ out_high={vdd_core} duty_cycle=0.5 rise_time=2n fall_time=2n)
-Rclk clk_raw clk 200
-Rclk_req clk_req clk_req_sense 1k
-Cclk_req clk_req_sense 0 20f
+* the same clock as the macro's fixture
+.include benches/clock.sp
 
 * CONTROL INPUTS
 Ven en_src 0 PWL(0 0 100n 0 102n {vdd_core})
