@@ -2,13 +2,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists sequencer harvest test clean
 
-all: netlists sequencer
+all: netlists sequencer build/sequencer_gl
 
 netlists: $(NETLISTS)
 
@@ -21,9 +22,19 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 sequencer: build/sequencer.spice
 
-build/sequencer.spice: rtl/sequencer.sv rtl/synth.ys
+build/sequencer.spice build/sequencer_gl.v &: rtl/sequencer.sv rtl/synth.ys
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer.synth.log -s rtl/synth.ys
+
+# ICARUS VIEW
+# d_cosim loads this image in the whole-macro benches.
+build/sg13g2_stdcell_models.v: rtl/cell_models.py $(STDCELL_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p build
+	python3 rtl/cell_models.py $(STDCELL_VERILOG)/sg13g2_stdcell.v $@
+
+build/sequencer_gl: build/sequencer_gl.v build/sg13g2_stdcell_models.v rtl/timescale.v
+	iverilog -g2012 -s sequencer -o $@ rtl/timescale.v build/sequencer_gl.v \
+	  build/sg13g2_stdcell_models.v $(STDCELL_VERILOG)/sg13g2_udp.v
 
 harvest: all
 	signoff sim signoff/harvester.toml harvest --corner tt

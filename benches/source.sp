@@ -25,5 +25,9 @@ cly LY 0 2p
 vsto sto_src 0 pwl(0 0 10u {sto_level})
 rsto sto_src sto {rsto}
 csto sto 0 {csto}
-vstometer sto VSTO 0
-vctlmeter sto VCTL 0
+
+* STORAGE AMMETERS
+* Currents into VSTO and VCTL are read across 1 mohm. A 0 V source here
+* stopped a run where its few nanoamps change sign at picosecond steps.
+rstometer sto VSTO 1m
+rctlmeter sto VCTL 1m

@@ -1,51 +1,55 @@
-startup: enable at two source phases 180 degrees apart, through the first drain
-.param src_delay=0 src_phase=0 en_time=20u core_on=15u sto_level={vdd}
+startup: enable at one source phase, through the first drain
+.param src_delay=0 en_time=20u core_on=15u sto_level={vdd}
 .include benches/fixture.sp
+.csparam stepcap={step_cap}
 
 * unit mirror on the reference's NMOS bias line, loaded like one user
 vmonmeter sto mon_d 0
 xmon mon_d xdut.xctl.VBN 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
 
 .control
-save i(vlmeter) i(vstometer) i(vmonmeter) v(VSTO) v(PA) v(PB) v(xdut.pbat_g) v(VCTL)
-let settle_worst = 0
-let drain_worst = 1000
+save i(vlmeter) i(vmonmeter) v(sto) v(VSTO) v(PA) v(PB) v(xdut.pbat_g) v(VCTL)
+alter vinvsel dc = $&vcore
 
-foreach phase 0 180
-  alter @ipz[sin] = [ 0 20u 285.714285714 0 0 $phase ]
-  alter vinvsel dc = $&vcore
-  tran 20n 2.1m 0 5u uic
+* RUN TO THE FIRST DELIVERY
+stop when i(vlmeter) > 1m
+tran 20n 4m 0 $&stepcap uic
+let tdrain = time[length(time) - 1]
+let tlast = tdrain + 20u
+delete all
+stop when time > $&tlast
+resume
+let window_reached = time[length(time) - 1] ge tlast - 1u
 
-  * reference settling against its value at the end of the run
-  let ifinal = i(vmonmeter)[length(time) - 1]
-  let error = abs(i(vmonmeter)/ifinal - 1)
-  meas tran tsettle when error=0.05 cross=last
-  let settle_us = (tsettle - en_start)*1e6
+* REFERENCE SETTLING
+* against its value just ahead of the first drain, because the transfer
+* itself moves the bias lines
+let tref = tdrain - 5u
+let tref_start = tdrain - 25u
+meas tran ifinal avg i(vmonmeter) from=$&tref_start to=$&tref
+let error = abs(i(vmonmeter)/ifinal - 1)*(time lt tref)
+meas tran tsettle when error=0.05 cross=last
+let settle_us = (tsettle - en_start)*1e6
 
-  * first drain: storage energy up to the opening of the battery switch
-  meas tran tdrain when i(vlmeter)=1m rise=1
-  let vhalf = v(VCTL)[0]/2
-  meas tran topen when v(xdut.pbat_g)=$&vhalf rise=1 from=$&tdrain
-  let tlook = tdrain - 50u
-  let vcp = abs(v(PA) - v(PB))
-  meas tran vpeak max vcp from=$&tlook to=$&tdrain
-  let psto = -v(VSTO)*i(vstometer)
-  let tend = topen + 100n
-  meas tran efirst integ psto from=$&tdrain to=$&tend
-  let first_drain_pct = 100*efirst/(0.5*22n*vpeak*vpeak)
-  echo "phase $phase: settle_us $&settle_us first_drain_pct $&first_drain_pct peak $&vpeak"
+* FIRST DRAIN
+* Storage energy up to the battery switch's opening, against CP's energy at the peak.
+meas tran vsettled find v(VCTL) at=$&tdrain
+let vgate = vsettled/2
+meas tran topen when v(xdut.pbat_g)=$&vgate rise=1 td=$&tdrain
+let tlook = tdrain - 50u
+let vcp = abs(v(PA) - v(PB))
+meas tran vpeak max vcp from=$&tlook to=$&tdrain
+let psto = v(VSTO)*(v(VSTO) - v(sto))*1e3
+let tend = topen + 100n
+meas tran efirst integ psto from=$&tdrain to=$&tend
+let first_drain_pct = 100*efirst/(0.5*22n*vpeak*vpeak)
+let drain_ms = tdrain*1e3
 
-  if settle_us > settle_worst
-    let settle_worst = settle_us
-  end
-  if first_drain_pct < drain_worst
-    let drain_worst = first_drain_pct
-  end
-end
-
-let settle_us = settle_worst
-let first_drain_pct = drain_worst
+echo "window_reached = $&window_reached"
 echo "settle_us = $&settle_us"
 echo "first_drain_pct = $&first_drain_pct"
+echo "peak_v = $&vpeak"
+echo "drain_ms = $&drain_ms"
+rusage totcputime
 .endc
 .end

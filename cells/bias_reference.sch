@@ -83,64 +83,85 @@ C {lab_pin.sym} -20 520 0 1 {name=l48 lab=EN_H}
 C {lab_pin.sym} 20 550 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 520 0 0 {name=MPR w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 550 0 0 {name=l51 lab=RC}
-C {lab_pin.sym} 280 520 0 1 {name=l52 lab=VBP}
-C {lab_pin.sym} 320 490 0 0 {name=l53 lab=VCTL}
-C {lab_pin.sym} 320 520 0 0 {name=l54 lab=VCTL}
+C {lab_pin.sym} 320 490 0 0 {name=l201 lab=VCTL}
+C {lab_pin.sym} 280 520 0 1 {name=l202 lab=VBP}
+C {lab_pin.sym} 320 550 0 0 {name=l203 lab=RC}
+C {lab_pin.sym} 320 520 0 0 {name=l204 lab=VCTL}
 T {ready timer, IU into CR} 330 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=CR w=31u l=31u m=1 model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 490 0 0 {name=l55 lab=RC}
-C {lab_pin.sym} 600 550 0 0 {name=l56 lab=VSS}
-T {1.4 pF, trips near VBN} 630 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=CR w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 600 490 0 0 {name=l205 lab=RC}
+C {lab_pin.sym} 600 550 0 0 {name=l206 lab=VSS}
+T {0.5 pF: READY_H 23 us after settling at ff_hot} 630 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MNR w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 490 0 0 {name=l57 lab=RC}
-C {lab_pin.sym} 880 520 0 1 {name=l58 lab=ENB}
-C {lab_pin.sym} 920 550 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 920 520 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 920 490 0 0 {name=l207 lab=RC}
+C {lab_pin.sym} 880 520 0 1 {name=l208 lab=ENB}
+C {lab_pin.sym} 920 550 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 920 520 0 0 {name=l210 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=MNR2 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 0 {name=l61 lab=RC}
-C {lab_pin.sym} 1180 520 0 1 {name=l62 lab=SN}
-C {lab_pin.sym} 1220 550 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 1220 520 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1220 490 0 0 {name=l211 lab=RC}
+C {lab_pin.sym} 1180 520 0 1 {name=l212 lab=SN}
+C {lab_pin.sym} 1220 550 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 1220 520 0 0 {name=l214 lab=VSS}
 T {timer waits for the start-up kick to end} 1230 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 520 0 0 {name=MRP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 550 0 0 {name=l65 lab=RB}
-C {lab_pin.sym} 1480 520 0 1 {name=l66 lab=RC}
-C {lab_pin.sym} 1520 490 0 0 {name=l67 lab=RS}
-C {lab_pin.sym} 1520 520 0 0 {name=l68 lab=VCTL}
-T {starved, no crowbar on the slow ramp} 1530 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MRPB w=2u l=5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l69 lab=RS}
-C {lab_pin.sym} -20 780 0 1 {name=l70 lab=VBP}
-C {lab_pin.sym} 20 750 0 0 {name=l71 lab=VCTL}
-C {lab_pin.sym} 20 780 0 0 {name=l72 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 780 0 0 {name=MRN w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 750 0 0 {name=l73 lab=RB}
-C {lab_pin.sym} 280 780 0 1 {name=l74 lab=RC}
-C {lab_pin.sym} 320 810 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 320 780 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 520 0 0 {name=MRP w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 490 0 0 {name=l215 lab=VCTL}
+C {lab_pin.sym} 1480 520 0 1 {name=l216 lab=RC}
+C {lab_pin.sym} 1520 550 0 0 {name=l217 lab=RB}
+C {lab_pin.sym} 1520 520 0 0 {name=l218 lab=VCTL}
+T {as MP2, fades as RC reaches VBP} 1530 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MRNB w=1u l=5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l219 lab=RB}
+C {lab_pin.sym} -20 780 0 1 {name=l220 lab=VBN}
+C {lab_pin.sym} 20 810 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 20 780 0 0 {name=l222 lab=VSS}
+T {2 IU: trip near VBP, limits the fall of RB} 30 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=CRB w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 300 750 0 0 {name=l223 lab=RB}
+C {lab_pin.sym} 300 810 0 0 {name=l224 lab=VSS}
+T {54 fF} 330 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 780 0 0 {name=MRO w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 810 0 0 {name=l77 lab=RB}
-C {lab_pin.sym} 580 780 0 1 {name=l78 lab=EN_H}
-C {lab_pin.sym} 620 750 0 0 {name=l79 lab=VCTL}
-C {lab_pin.sym} 620 780 0 0 {name=l80 lab=VCTL}
+C {lab_pin.sym} 620 750 0 0 {name=l225 lab=VCTL}
+C {lab_pin.sym} 580 780 0 1 {name=l226 lab=EN_H}
+C {lab_pin.sym} 620 810 0 0 {name=l227 lab=RB}
+C {lab_pin.sym} 620 780 0 0 {name=l228 lab=VCTL}
 T {holds RB high while off} 630 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MRF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 810 0 0 {name=l81 lab=RC}
-C {lab_pin.sym} 880 780 0 1 {name=l82 lab=RB}
-C {lab_pin.sym} 920 750 0 0 {name=l83 lab=VCTL}
-C {lab_pin.sym} 920 780 0 0 {name=l84 lab=VCTL}
-T {snaps RC to VCTL, timer current stops} 930 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MOP w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 0 {name=l85 lab=READY_H}
-C {lab_pin.sym} 1180 780 0 1 {name=l86 lab=RB}
-C {lab_pin.sym} 1220 750 0 0 {name=l87 lab=VCTL}
-C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 780 0 0 {name=MON w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 750 0 0 {name=l89 lab=READY_H}
-C {lab_pin.sym} 1480 780 0 1 {name=l90 lab=RB}
-C {lab_pin.sym} 1520 810 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1520 780 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MRFB w=1u l=2.5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 750 0 0 {name=l229 lab=VCTL}
+C {lab_pin.sym} 880 780 0 1 {name=l230 lab=VBP}
+C {lab_pin.sym} 920 810 0 0 {name=l231 lab=RF}
+C {lab_pin.sym} 920 780 0 0 {name=l232 lab=VCTL}
+T {4 IU feedback, short to keep gate area off VBP} 930 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MRF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 0 {name=l233 lab=RF}
+C {lab_pin.sym} 1180 780 0 1 {name=l234 lab=RB}
+C {lab_pin.sym} 1220 810 0 0 {name=l235 lab=RC}
+C {lab_pin.sym} 1220 780 0 0 {name=l236 lab=VCTL}
+T {pulls RC to VCTL, timer current stops} 1230 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 780 0 0 {name=CRF w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1500 750 0 0 {name=l237 lab=RF}
+C {lab_pin.sym} 1500 810 0 0 {name=l238 lab=VSS}
+T {24 fF} 1530 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MOPB w=1u l=2.5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l239 lab=VCTL}
+C {lab_pin.sym} -20 1040 0 1 {name=l240 lab=VBP}
+C {lab_pin.sym} 20 1070 0 0 {name=l241 lab=RP}
+C {lab_pin.sym} 20 1040 0 0 {name=l242 lab=VCTL}
+T {8 IU: READY_H rises in 0.9 to 1.8 us} 30 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=MOP w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 0 {name=l243 lab=RP}
+C {lab_pin.sym} 280 1040 0 1 {name=l244 lab=RB}
+C {lab_pin.sym} 320 1070 0 0 {name=l245 lab=READY_H}
+C {lab_pin.sym} 320 1040 0 0 {name=l246 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1040 0 0 {name=MON w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 0 {name=l247 lab=READY_H}
+C {lab_pin.sym} 580 1040 0 1 {name=l248 lab=RB}
+C {lab_pin.sym} 620 1070 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 620 1040 0 0 {name=l250 lab=VSS}
+T {holds READY_H low while off} 630 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1040 0 0 {name=CRDY w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 1010 0 0 {name=l251 lab=READY_H}
+C {lab_pin.sym} 900 1070 0 0 {name=l252 lab=VSS}
+T {38 fF} 930 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 40 0 0 {name=CBN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1800 10 0 0 {name=l_cbn1 lab=VBN}
 C {lab_pin.sym} 1800 70 0 0 {name=l_cbn2 lab=VSS}

@@ -21,58 +21,55 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} 280 0 0 1 {name=l6 lab=EN_H}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-T {selft=0: no self-heating at 1 uA, and the thermal node gives NaN at zero current} 630 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 600 0 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+T {substrate PNP: the npn13G2 VBIC model stalled whole-macro runs at nanoamps} 630 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=V1}
-C {lab_pin.sym} 580 0 0 1 {name=l10 lab=V1}
+C {lab_pin.sym} 580 0 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {every HBT is a diode, VCE stays far below BVCEO} 630 40 0 0 0.2 0.2 {}
+T {every PNP is a diode to the substrate} 630 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MNA w=20u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=G}
 C {lab_pin.sym} 880 0 0 1 {name=l14 lab=G}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=V1}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 T {equalizer pair, its offset adds to delta VBE} 930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP1 w=2u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=G}
 C {lab_pin.sym} 1180 0 0 1 {name=l18 lab=PG}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=VCTL}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VCTL}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q2 Nx=8 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/pnpMPA.sym} 1500 0 0 0 {name=Q2 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=128}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=V2B}
-C {lab_pin.sym} 1480 0 0 1 {name=l22 lab=V2B}
+C {lab_pin.sym} 1480 0 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {delta-VBE pair 1 : 8} 1530 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R1 w=1u l=38u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+T {delta-VBE pair 1 : 128, about 128 mV, so the PTAT gain is 3.4 and the pair offset counts less} 1530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R1 w=2u l=188u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 0 230 0 0 {name=l25 lab=V2}
 C {lab_pin.sym} 0 290 0 0 {name=l26 lab=V2B}
-T {IP = VT ln8 / R1, about 1 uA} 30 300 0 0 0.2 0.2 {}
+T {IP = VT ln128 / R1, about 1 uA; w 2u for matching} 30 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=MNB w=20u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=PG}
 C {lab_pin.sym} 280 260 0 1 {name=l28 lab=G}
 C {lab_pin.sym} 320 290 0 0 {name=l29 lab=V2}
 C {lab_pin.sym} 320 260 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MP2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MP2 w=2u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l31 lab=PG}
 C {lab_pin.sym} 580 260 0 1 {name=l32 lab=PG}
 C {lab_pin.sym} 620 230 0 0 {name=l33 lab=VCTL}
 C {lab_pin.sym} 620 260 0 0 {name=l34 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=MP3 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=MP3 w=2u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l35 lab=VR}
 C {lab_pin.sym} 880 260 0 1 {name=l36 lab=PG}
 C {lab_pin.sym} 920 230 0 0 {name=l37 lab=VCTL}
 C {lab_pin.sym} 920 260 0 0 {name=l38 lab=VCTL}
-C {sg13g2_pr/rhigh.sym} 1200 260 0 0 {name=R2 w=1u l=248u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 1200 260 0 0 {name=R2 w=2u l=640u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 1200 230 0 0 {name=l39 lab=VR}
 C {lab_pin.sym} 1200 290 0 0 {name=l40 lab=B3}
-T {R2/R1 sets the PTAT share of VR} 1230 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 260 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+T {R2/R1 = 3.4 keeps the trip flat from 0 to 70 C} 1230 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 1500 260 0 0 {name=Q3 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
 C {lab_pin.sym} 1520 230 0 0 {name=l41 lab=B3}
-C {lab_pin.sym} 1480 260 0 1 {name=l42 lab=B3}
+C {lab_pin.sym} 1480 260 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1520 290 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 1520 260 0 0 {name=l44 lab=VSS}
 T {VBE term} 1530 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPE w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l45 lab=PG}
@@ -114,15 +111,16 @@ C {lab_pin.sym} -20 780 0 1 {name=l70 lab=ENB}
 C {lab_pin.sym} 20 750 0 0 {name=l71 lab=VSTO}
 C {lab_pin.sym} 20 780 0 0 {name=l72 lab=VSTO}
 T {divider switch} 30 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=RD1 w=1u l=957u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=RD1 w=1u l=895.7u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 300 750 0 0 {name=l73 lab=DT}
 C {lab_pin.sym} 300 810 0 0 {name=l74 lab=VD}
-C {sg13g2_pr/rhigh.sym} 600 780 0 0 {name=RD2 w=1u l=453u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rhigh.sym} 600 780 0 0 {name=RD2 w=1u l=511.3u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} 600 750 0 0 {name=l75 lab=VD}
 C {lab_pin.sym} 600 810 0 0 {name=l76 lab=VSS}
-T {same type as R1 and R2} 630 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MP4 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same type as R1 and R2; RD1/RD2 = 1.752 centres the trip at 3.26 V} 630 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 780 0 0 {name=MP4 w=1u l=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 810 0 0 {name=l77 lab=NB}
+T {half width: comparator bias at half the core current} 930 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 780 0 1 {name=l78 lab=PG}
 C {lab_pin.sym} 920 750 0 0 {name=l79 lab=VCTL}
 C {lab_pin.sym} 920 780 0 0 {name=l80 lab=VCTL}
@@ -216,19 +214,20 @@ C {lab_pin.sym} 620 1530 0 0 {name=l145 lab=FULL_H}
 C {lab_pin.sym} 580 1560 0 1 {name=l146 lab=FN}
 C {lab_pin.sym} 620 1590 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 620 1560 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1700 0 0 {name=MQ1T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1730 0 0 {name=lq0d lab=V1}
-C {lab_pin.sym} 280 1700 0 1 {name=lq0g lab=VBP}
-C {lab_pin.sym} 320 1670 0 0 {name=lq0s lab=VCTL}
-C {lab_pin.sym} 320 1700 0 0 {name=lq0b lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1700 0 0 {name=MQ2T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1730 0 0 {name=lq1d lab=V2B}
-C {lab_pin.sym} 580 1700 0 1 {name=lq1g lab=VBP}
-C {lab_pin.sym} 620 1670 0 0 {name=lq1s lab=VCTL}
-C {lab_pin.sym} 620 1700 0 0 {name=lq1b lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1700 0 0 {name=MQ3T w=0.5u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1730 0 0 {name=lq2d lab=B3}
-C {lab_pin.sym} 880 1700 0 1 {name=lq2g lab=VBP}
-C {lab_pin.sym} 920 1670 0 0 {name=lq2s lab=VCTL}
-C {lab_pin.sym} 920 1700 0 0 {name=lq2b lab=VCTL}
-T {Quarter-unit trickle into each diode so that no HBT sits at zero current while disabled, where the kit's model stops the simulator.} 280 1760 0 0 0.2 0.2 {}
+T {mirror 2u/6u: the longest that still settles within 16 clocks} 1230 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1700 0 0 {name=MD1 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1670 0 0 {name=ld1d lab=V1}
+C {lab_pin.sym} 280 1700 0 1 {name=ld1g lab=ENB}
+C {lab_pin.sym} 320 1730 0 0 {name=ld1s lab=VSS}
+C {lab_pin.sym} 320 1700 0 0 {name=ld1b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1700 0 0 {name=MD2 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 0 {name=ld2d lab=V2B}
+C {lab_pin.sym} 580 1700 0 1 {name=ld2g lab=ENB}
+C {lab_pin.sym} 620 1730 0 0 {name=ld2s lab=VSS}
+C {lab_pin.sym} 620 1700 0 0 {name=ld2b lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1700 0 0 {name=MD3 w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 0 {name=ld3d lab=B3}
+C {lab_pin.sym} 880 1700 0 1 {name=ld3g lab=ENB}
+C {lab_pin.sym} 920 1730 0 0 {name=ld3s lab=VSS}
+C {lab_pin.sym} 920 1700 0 0 {name=ld3b lab=VSS}
+T {Diode nodes are held at VSS while disabled. Left floating, V1 coupled to -56 mV and the ff_hot run stopped at the next enable edge.} 280 1760 0 0 0.2 0.2 {}

@@ -655,3 +655,45 @@ C {capa.sym} 900 5600 0 0 {name=CW5 value=2f m=1}
 C {lab_pin.sym} 900 5570 0 0 {name=l455 lab=QFB}
 C {lab_pin.sym} 900 5630 0 0 {name=l456 lab=VSS}
 T {wire estimate 2 fF} 930 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 5600 0 0 {name=MFAS w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 5630 0 0 {name=l457 lab=ASB}
+C {lab_pin.sym} 1180 5600 0 1 {name=l458 lab=RUN_H}
+C {lab_pin.sym} 1220 5570 0 0 {name=l459 lab=VCTL}
+C {lab_pin.sym} 1220 5600 0 0 {name=l460 lab=VCTL}
+T {ASB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 1230 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 5600 0 0 {name=MFSP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 5630 0 0 {name=l461 lab=SPB}
+C {lab_pin.sym} 1480 5600 0 1 {name=l462 lab=RUN_H}
+C {lab_pin.sym} 1520 5570 0 0 {name=l463 lab=VCTL}
+C {lab_pin.sym} 1520 5600 0 0 {name=l464 lab=VCTL}
+T {SPB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 1530 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5860 0 0 {name=MFSF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5890 0 0 {name=l465 lab=SFB}
+C {lab_pin.sym} -20 5860 0 1 {name=l466 lab=RUN_H}
+C {lab_pin.sym} 20 5830 0 0 {name=l467 lab=VCTL}
+C {lab_pin.sym} 20 5860 0 0 {name=l468 lab=VCTL}
+T {SFB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 30 5900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 5860 0 0 {name=MFQA w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 5890 0 0 {name=l469 lab=QAB}
+C {lab_pin.sym} 280 5860 0 1 {name=l470 lab=RUN_H}
+C {lab_pin.sym} 320 5830 0 0 {name=l471 lab=VCTL}
+C {lab_pin.sym} 320 5860 0 0 {name=l472 lab=VCTL}
+T {QAB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 330 5900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 5860 0 0 {name=MFQP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 5890 0 0 {name=l473 lab=QPB}
+C {lab_pin.sym} 580 5860 0 1 {name=l474 lab=RUN_H}
+C {lab_pin.sym} 620 5830 0 0 {name=l475 lab=VCTL}
+C {lab_pin.sym} 620 5860 0 0 {name=l476 lab=VCTL}
+T {QPB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 630 5900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 5860 0 0 {name=MFQF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 5890 0 0 {name=l477 lab=QFB}
+C {lab_pin.sym} 880 5860 0 1 {name=l478 lab=RUN_H}
+C {lab_pin.sym} 920 5830 0 0 {name=l479 lab=VCTL}
+C {lab_pin.sym} 920 5860 0 0 {name=l480 lab=VCTL}
+T {QFB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 930 5900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 5860 0 0 {name=MFOL w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 5890 0 0 {name=l481 lab=OL}
+C {lab_pin.sym} 1180 5860 0 1 {name=l482 lab=RUN_H}
+C {lab_pin.sym} 1220 5830 0 0 {name=l483 lab=VCTL}
+C {lab_pin.sym} 1220 5860 0 0 {name=l484 lab=VCTL}
+T {OL at its level for IN = 0 while RUN_H is low, so a fall seen before a drain is not flagged after the release, W 1u L 0.5u: rated gate swing, far above IU} 1230 5900 0 0 0.2 0.2 {}

@@ -252,3 +252,15 @@ C {lab_pin.sym} 1220 1420 0 0 {name=l154 lab=TRIP_B}
 C {lab_pin.sym} 1260 1450 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1260 1420 0 0 {name=l156 lab=VSS}
 T {NMOS half} 1180 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1420 0 0 {name=MP_off l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1450 0 0 {name=l157 lab=OUT1}
+C {lab_pin.sym} 1480 1420 0 0 {name=l158 lab=EN_H}
+C {lab_pin.sym} 1520 1390 0 0 {name=l159 lab=VSTO}
+C {lab_pin.sym} 1520 1420 0 0 {name=l160 lab=VCTL}
+T {holds OUT1 at VSTO while off, M3 cut off} 1440 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1640 0 0 {name=MN_off l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1610 0 0 {name=l161 lab=OUT2}
+C {lab_pin.sym} 180 1640 0 0 {name=l162 lab=EN_B}
+C {lab_pin.sym} 220 1670 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 220 1640 0 0 {name=l164 lab=VSS}
+T {holds OUT2 low while off, minimum to keep OUT2 fast} 140 1685 0 0 0.2 0.2 {}

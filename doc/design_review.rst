@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - The old halt band reached 3.40 V and depended on the MOS reference's PTAT term.
      - breaks the circuit
-     - Trip band 3.22 to 3.30 V from an npn13G2 delta-VBE current and a VBE, with one resistor type in the divider.
+     - Trip band 3.22 to 3.30 V from the delta-VBE current of substrate PNP diodes (1 to 128 units) and a VBE, with one resistor type in the divider.
      - control configuration, bench halt (trip voltage at every corner). The 20-seed run is not built yet.
    * - R6
      - INVEST ended by opening PBAT at 128 to 170% of the drain peak.
@@ -108,7 +108,72 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - A halt bench holds the trip to 3.22 to 3.30 V.
      - control configuration, bench halt at every corner. The mismatch run and a halted period on transistors are not built yet.
 
+Review of the first cut
+-----------------------
+
+The first cut was read at its netlists and its benches were rerun at tt. The rows below are those that a whole period of the macro needs. The remaining rows of that review (F1 to F3, F5, B2 to B5, V1, V2, V4) come with the safe-state work and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The sequencer on transistors costs 20 to 30 s of CPU a clock and stops at clock edges, so it cannot run inside a whole-macro period.
+     - stops the run
+     - Whole-macro benches run the synthesized gate-level netlist in Icarus through d_cosim, behind bridges and one kit buffer for each output into the level shifters. The sequencer's own energy comes from its transistor netlist alone at the same corner, clocked by a plain pulse source, and is scaled by the clocks and the window.
+     - harvest bench (command bench over both periods and the energy run); tests/test_harvest.py
+   * - T2
+     - The run stops with timestep too small at the reference's ready edge.
+     - stops the run
+     - The ready flag switches through a current-limited comparator with a capacitor on every node of its feedback. The stop itself came from starved stages crossing their threshold inside one long step, and the whole-macro configurations set chgtol to 1e-16.
+     - reference bench (ready_edge_ns at every corner); harvest and startup benches pass the edge
+   * - T3
+     - The run stops on the storage ammeter's 0 V branch at the end of DUMP.
+     - stops the run
+     - Storage and control currents are read across 1 mohm resistors.
+     - harvest bench
+   * - T4
+     - The detector fires at the start of HOLD_N, and a falling flag that stays high keeps the re-arm path and the clock running.
+     - breaks the circuit
+     - Seven PMOS gated by RUN_H hold the detector's latches and comparator output cleared whatever the bias. The detector is released 60 clocks after each transfer. After the first drain a falling flag neither requests the clock nor changes the phase.
+     - detector bench (power-up case, flags_off_max_v); sequencer testbench (held and repeated falling flags); peak and harvest benches
+   * - T5
+     - PEAK_H and FALL_H rise during power-up and keep the clock running through SAFE.
+     - slows the run
+     - The detector's flags are held low by RUN_H low, and every term of CLK_REQ is gated by the released reset.
+     - detector bench; sequencer testbench (flags raised during reset)
+   * - T6
+     - Any XSPICE device cuts trtol to 1 for the whole circuit.
+     - slows the run
+     - The whole-macro configurations set xtrtol to 7, and each run stops at the end of its window.
+     - CPU time of each bench, recorded in the README
+   * - F4
+     - The disabled zero-current sensor leaves OUT2 floating, so its output inverter conducts.
+     - breaks the circuit
+     - OUT1 is held at VSTO and OUT2 at VSS while the sensor is disabled.
+     - interface configuration, bench sensor_idle (uic power-up, current averaged over 150 to 200 us)
+   * - V3
+     - At INVEST into DUMP, NX and SAX opening with PINV leave the inductor current only SBX into PB.
+     - breaks the pad rows
+     - The LY change comes first. SBX closes and NX and SAX open one clock after PINV opens and SAY and NY close.
+     - sequencer testbench; harvest bench, pad rows
+   * - V5
+     - With storage already full at the first armed peak, the drain is skipped and the free pad falls below ground.
+     - breaks the pad rows
+     - The first armed peak after reset is always drained. FULL skips a drain only from the second.
+     - sequencer testbench (reset with storage full)
+   * - B1
+     - harvest and startup took the PBAT_G threshold from the supply at t = 0, which is 0 V.
+     - measures something else
+     - The threshold is half the settled VCTL, and the precharge is read when the clock stops after the dump.
+     - harvest and startup benches
+
 Status
 ------
 
-The benches named above are built. The whole-macro ones (harvest, peak, startup, vdd_absent, en_drop and clock_stop) do not yet finish within their run limits, so R1 to R4, R6, R8, R12, S3 and S4 have a bench but no figure yet, and their rows stand in signoff/pending. The block benches for R5, R7, R9, R11 and R14 give figures at tt. The sequencer testbench covers the R3 and S1 logic in Icarus.
+The whole-macro benches now run the sequencer's gate-level netlist in Icarus and finish periods at most corners. Each whole-macro row stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.

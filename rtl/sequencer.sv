@@ -29,7 +29,7 @@ module sequencer (
   // switch and enable pattern, plus to_hold_n where two phases share one, so
   // every output is a flop or one gate whose inputs never move against each
   // other at a clock edge.
-  localparam logic [5:0] SETTLE_LOAD = 6'd4;
+  localparam logic [5:0] SETTLE_LOAD = 6'd60;   // 3.75 us for the pads to settle
   localparam logic [5:0] CHECK_LOAD  = 6'd16;
   localparam logic [5:0] RESET_LOAD  = 6'd5;
   localparam logic [3:0] INVEST_MAX  = 4'd12;
@@ -39,6 +39,7 @@ module sequencer (
   logic       done_meta, done_s;
   logic       falling_s;
   logic       paired;                           // a peak has been drained since reset
+  logic       swappable;                        // a falling flag may still swap the holds
   logic       to_hold_n;                        // swap or dump on its way to HOLD_N
   logic [5:0] count;
 
@@ -59,9 +60,10 @@ module sequencer (
     end
 
   // PHASE DECODES
-  logic waiting, swap, rearm, holding, swapping, draining, counting;
+  logic waiting, settled, swap, skip, holding, swapping, draining, counting;
   logic last, before_last, five_or_less;
-  logic check_end, drain_end, opening, clamp_p, invest_end, dump_end, dump_break;
+  logic check_end, drain_end, opening, clamp_p, invest_end, dump_make, dump_overlap, dump_end;
+  logic dump_break;
   logic invest_zero;
 
   assign last         = (count == 6'd1);
@@ -69,8 +71,9 @@ module sequencer (
   assign five_or_less = (count[5:3] == 3'd0) & ~(count[2] & count[1]);
 
   assign waiting     = det_run & ~chg_en;
-  assign swap        = waiting & ~peak_s & falling_s & ~paired;
-  assign rearm       = waiting & ~peak_s;
+  assign settled     = holding & ~det_run & last;
+  assign swap        = waiting & ~peak_s & falling_s & swappable;
+  assign skip        = full & paired;
   assign holding     = nx & ~sax & ~sbx & (say | sby);
   assign swapping    = nx & ~sax & ~sbx & ~say & ~sby;
   assign draining    = ~nx & (sax | sbx & ~to_hold_n);
@@ -79,22 +82,24 @@ module sequencer (
   assign opening     = zcs_en & ~ny & done_s;
   assign clamp_p     = sax & ny & ~say & ~sby;
   assign invest_end  = pinv & last;
+  assign dump_make   = to_hold_n & sax & ~sbx;
+  assign dump_overlap = to_hold_n & sax & sbx;
   assign dump_end    = to_hold_n & ~sax & last;
   assign dump_break  = to_hold_n & ~nx & ~sbx;
   assign invest_zero = (invest == 4'd0);
 
   // COUNTER
   // Timed phases count down to 1 from a value loaded in the phase before
-  // them, and every untimed phase loads. A check that finds the storage full
-  // is the one timed phase followed straight by another.
+  // them, and every untimed phase loads. A skipping check is the one timed
+  // phase followed straight by another.
   logic       load;
   logic [5:0] load_value;
 
   assign counting = holding & ~waiting | ~nx & (sax | sbx) | pinv;
-  assign load     = ~counting | check_end & full;
+  assign load     = ~counting | check_end & skip;
 
   always_comb begin
-    if (~nx & ~to_hold_n | sax & sbx)          load_value = quarter;
+    if (~nx & ~to_hold_n | dump_overlap)       load_value = quarter;
     else if (~ny)                               load_value = {2'b00, (invest > INVEST_MAX) ? INVEST_MAX : invest};
     else if (waiting & peak_s)                  load_value = CHECK_LOAD;
     else                                        load_value = SETTLE_LOAD;
@@ -102,38 +107,46 @@ module sequencer (
 
   // STATE REGISTER
   // full_in is sampled once, one clock before the check ends, so the full
-  // flop is its own synchronizer and holds its value between checks.
+  // flop is its own synchronizer and holds its value between checks. FULL
+  // is reported at every check but skips a drain only once a peak has been
+  // drained, because only a drain sets the free pad at the bottom of its
+  // swing. A falling flag moves the hold only before that first drain, and
+  // only if it was low when the detector was released, so a flag that stays
+  // high through the settle can never swap the holds back and forth.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       {sax, sbx, say, sby, nx, ny, pinv} <= 7'b0001110;
       {det_run, chg_en, zcs_en}          <= 3'b000;
       to_hold_n                          <= 1'b0;
       paired                             <= 1'b0;
+      swappable                          <= 1'b0;
       full                               <= 1'b0;
       count                              <= RESET_LOAD;
     end else begin
-      sax       <= sby & ~nx | sax & ~say;
-      sbx       <= say & ~nx & ~to_hold_n | invest_end | sbx & ~sby & ~dump_end;
+      sax       <= sby & ~nx | sax & ~say | dump_make;
+      sbx       <= say & ~nx & ~to_hold_n | dump_make | sbx & ~sby & ~dump_end;
       say       <= say & ~(zcs_en & nx) & ~swap | clamp_p & invest_zero | invest_end
                  | to_hold_n & ~say;
       sby       <= sby & ~(zcs_en & nx) & ~swap | sbx & opening | swapping & ~to_hold_n;
-      nx        <= nx & ~(check_end & ~full) & ~(sax & sbx) | drain_end | dump_break;
+      nx        <= nx & ~(check_end & ~skip) & ~dump_overlap | drain_end | dump_break;
       ny        <= ny & ~(zcs_en & nx) & ~(clamp_p & ~invest_zero) | opening | invest_end;
       pinv      <= ~ny & ~zcs_en & ~invest_end;
-      det_run   <= holding & ~det_run & ~chg_en & last | chg_en & ~last
-                 | waiting & (peak_s | ~falling_s);
+      det_run   <= settled | chg_en & ~last | waiting & ~swap;
       chg_en    <= waiting & peak_s | chg_en & ~last;
       zcs_en    <= zcs_en & (ny | ~done_s) | draining & five_or_less;
       to_hold_n <= swap & sby | invest_end | to_hold_n & (sax | sbx);
       paired    <= paired | ~nx;
+      swappable <= ~paired & (settled & ~falling_s | swappable & det_run);
       if (chg_en & before_last) full <= full_in;
       count     <= load ? load_value : count - 6'd1;
     end
 
   // COMBINED OUTPUTS
   // PBAT drops as soon as done_s rises, one clock ahead of the open phase.
+  // The detector flags request the clock only out of reset, and FALLING only
+  // while it can still swap the holds.
   assign pbat    = zcs_en & ~ny & ~done_s;
   assign zcs_az  = zcs_en & ~nx;
-  assign clk_req = reset_n & (~det_run | chg_en) | peak | falling;
+  assign clk_req = reset_n & (~det_run | chg_en | peak | falling & swappable);
 
 endmodule

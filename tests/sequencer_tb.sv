@@ -15,7 +15,8 @@ module sequencer_tb;
   localparam logic [7:0] CLAMP_P    = 8'b10001100;
   localparam logic [7:0] TO_HOLD_N  = 8'b10101100;
   localparam logic [7:0] INVEST     = 8'b10001001;
-  localparam logic [7:0] DUMP_MAKE  = 8'b11101100;
+  localparam logic [7:0] DUMP_MAKE  = 8'b10101100;
+  localparam logic [7:0] DUMP_JOIN  = 8'b11101100;
   localparam logic [7:0] DUMP       = 8'b01100100;
   localparam logic [7:0] DUMP_BREAK = 8'b00100100;
   localparam logic [7:0] BREAK_N    = 8'b00100100;
@@ -26,9 +27,15 @@ module sequencer_tb;
   localparam logic [7:0] CLAMP_N    = 8'b01011100;
   localparam integer     ANY        = -1;
 
+  // CLOCKS FROM HOLD ENTRY TO DETECTOR RELEASE
+  localparam integer     SETTLE_CLOCKS       = 60;
+  localparam integer     RESET_SETTLE_CLOCKS = 5;
+
   logic       clk = 1'b0;
   logic       en, safe;                          // unknown until reset, so reset sees an edge
   logic       peak = 1'b0, falling = 1'b0, zcs_done = 1'b0;
+  logic       keep_falling = 1'b0;               // falling flag survives the detector reset
+  logic       refire_falling = 1'b0;             // falling flag rises again after each release
   logic       storage_full = 1'b0;
   logic [3:0] invest = 4'd0;
   logic [5:0] quarter = 6'd37;
@@ -55,9 +62,15 @@ module sequencer_tb;
 
   // DETECTOR, SENSOR AND COMPARATOR MODELS
   always @(negedge det_run) begin
-    peak    <= 1'b0;
-    falling <= 1'b0;
+    peak <= 1'b0;
+    if (!keep_falling) falling <= 1'b0;
   end
+
+  always @(posedge det_run)
+    if (refire_falling) begin
+      #300;
+      if (det_run) falling = 1'b1;
+    end
 
   always @(posedge pbat) begin
     #300;
@@ -78,15 +91,18 @@ module sequencer_tb;
   integer     log_len [0:255];
   integer     log_count = 0, run_length = 0, log_read = 0;
   integer     az_run = 0, chg_run = 0;
+  integer     settle_run = 0, settle_expected = SETTLE_CLOCKS;
+  integer     clocks = 0, checks = 0, releases = 0;
 
   assign switches = {sax, sbx, say, sby, nx, ny, pbat, pinv};
 
   task automatic fail(input string what);
     failures = failures + 1;
-    $display("FAIL at %0t ns: %s (switches %b)", $time, what, switches);
+    $display("FAIL at %0t: %s (switches %b)", $time, what, switches);
   endtask
 
   always @(posedge clk) begin
+    clocks = clocks + 1;
     #1;
     if (^{switches, det_run, zcs_az, zcs_en, chg_en, clk_req, full} === 1'bx) begin
       unknown_outputs = unknown_outputs + 1;
@@ -107,7 +123,7 @@ module sequencer_tb;
       // invariants
       if ((pbat | pinv) & (ny | say | sby)) fail("storage switch with a ground switch");
       if (pbat & pinv) fail("pbat with pinv");
-      if (sax & sbx & !(say & ny & nx)) fail("sax with sbx outside the dump overlap");
+      if (sax & sbx & !(switches == DUMP_JOIN)) fail("sax with sbx outside the dump join");
       if (pbat & !zcs_en) fail("pbat without zcs_en");
       if (det_run & (sax | sbx)) fail("det_run outside a hold");
       if (zcs_az & !(switches == DRAIN_P || switches == DRAIN_N)) fail("zcs_az outside a drain");
@@ -122,6 +138,17 @@ module sequencer_tb;
       else if (chg_run != 0) begin
         if (chg_run != 16) fail($sformatf("chg_en for %0d clocks", chg_run));
         chg_run = 0;
+        checks = checks + 1;
+      end
+
+      if ((switches == HOLD_P || switches == HOLD_N) && !det_run) settle_run = settle_run + 1;
+      else if (settle_run != 0) begin
+        if (!det_run) fail("hold left before the detector release");
+        else if (settle_run != settle_expected)
+          fail($sformatf("detector released after %0d clocks, expected %0d", settle_run, settle_expected));
+        settle_run = 0;
+        settle_expected = SETTLE_CLOCKS;
+        releases = releases + 1;
       end
     end
   end
@@ -147,6 +174,28 @@ module sequencer_tb;
         fail($sformatf("phase %b lasted %0d clocks, expected %0d", set, log_len[log_read], length));
     end
     log_read = log_read + 1;
+  endtask
+
+  task automatic expect_stopped(input string where);
+    integer start;
+    start = clocks;
+    #10_000;
+    if (clocks != start) fail($sformatf("%0d clocks while waiting: %s", clocks - start, where));
+    if (clk_req !== 1'b0) fail({"clock requested while waiting: ", where});
+    if (det_run !== 1'b1) fail({"detector stopped while waiting: ", where});
+  endtask
+
+  task automatic expect_skip(input logic [7:0] set, input string where);
+    integer first_check, first_release;
+    first_check = checks;
+    first_release = releases;
+    fire(1'b1);
+    wait_hold(where);
+    if (checks != first_check + 1 || releases != first_release + 1)
+      fail($sformatf("%0d checks and %0d releases: %s", checks - first_check,
+                     releases - first_release, where));
+    expect_now(set, where);
+    if (full !== 1'b1) fail({"full not set: ", where});
   endtask
 
   task automatic expect_now(input logic [7:0] set, input string where);
@@ -181,6 +230,7 @@ module sequencer_tb;
       expect_set(OPEN_P, 1);
       expect_set(INVEST, invest_clocks);
       expect_set(DUMP_MAKE, 1);
+      expect_set(DUMP_JOIN, 1);
       expect_set(DUMP, quarter);
       expect_set(DUMP_BREAK, 1);
     end
@@ -196,6 +246,7 @@ module sequencer_tb;
 
   // SCENARIOS
   initial begin
+    $timeformat(-9, 0, " ns", 0);
     #10 {en, safe} = 2'b01;
     #490;
     if (^{switches, det_run, zcs_az, zcs_en, chg_en, clk_req, full} === 1'bx) begin
@@ -209,23 +260,44 @@ module sequencer_tb;
     #1;
     if (clk_req !== 1'b1) fail("clk_req not raised by the reset release");
     last_switches = switches;
+    settle_run = 1;
+    settle_expected = RESET_SETTLE_CLOCKS;
     checking = 1'b1;
     wait_hold("after reset");
     expect_now(HOLD_P, "after reset");
 
-    // falling pad before the first peak: swap holds
+    // falling pads before the first peak: swap holds both ways
     fire(1'b0);
     wait_hold("swap to HOLD_N");
     expect_set(HOLD_P, ANY);
     expect_set(SWAP, 1);
     expect_now(HOLD_N, "after falling");
+    fire(1'b0);
+    wait_hold("swap to HOLD_P");
+    expect_set(HOLD_N, ANY);
+    expect_set(SWAP, 1);
+    expect_now(HOLD_P, "after second falling");
 
-    // negative drain, then a falling pad that is ignored
+    // falling flag held through the swap: one swap, then wait for the peak
+    keep_falling = 1'b1;
+    fire(1'b0);
+    wait_hold("swap with a held flag");
+    expect_set(HOLD_P, ANY);
+    expect_set(SWAP, 1);
+    expect_now(HOLD_N, "after held falling");
+    if (falling !== 1'b1) fail("falling flag not held");
+    expect_stopped("held falling before the first peak");
+    expect_now(HOLD_N, "held falling before the first peak");
+    keep_falling = 1'b0;
+
+    // first negative drain with the flag still high
     fire(1'b1);
     wait_hold("DRAIN_N");
     drain_n_sequence();
+
+    // falling pad after the first drain is ignored with the clock stopped
     fire(1'b0);
-    wait_hold("ignored falling");
+    expect_stopped("falling after the first drain");
     expect_now(HOLD_P, "after ignored falling");
 
     // positive drain without investment
@@ -233,37 +305,51 @@ module sequencer_tb;
     wait_hold("DRAIN_P, invest 0");
     drain_p_sequence(0);
 
-    // investment of 12 clocks, then a clamped code
+    // falling flag held through a whole transfer and settle
+    keep_falling = 1'b1;
+    fire(1'b0);
+    expect_stopped("falling in HOLD_N");
     fire(1'b1);
-    wait_hold("DRAIN_N");
+    wait_hold("DRAIN_N, held falling");
     drain_n_sequence();
+    if (falling !== 1'b1) fail("falling flag not held through the transfer");
+    expect_stopped("falling held through the transfer");
+    keep_falling = 1'b0;
+
+    // investment of 12 clocks, then a clamped code
     invest = 4'd12;
     fire(1'b1);
     wait_hold("DRAIN_P, invest 12");
     drain_p_sequence(12);
 
+    // falling flag rising again after every release
+    refire_falling = 1'b1;
     quarter = 6'd38;
     fire(1'b1);
     wait_hold("DRAIN_N, quarter 38");
     drain_n_sequence();
+    expect_stopped("falling after the release");
+    if (falling !== 1'b1) fail("falling flag did not rise after the release");
     invest = 4'd15;
     fire(1'b1);
     wait_hold("DRAIN_P, invest 15");
     drain_p_sequence(12);
+    expect_stopped("falling after the dump");
+    refire_falling = 1'b0;
 
-    // storage full: halt in the hold, then resume
+    // storage full: skip the drain and keep the hold, then resume
     storage_full = 1'b1;
-    fire(1'b1);
-    wait_hold("full halt");
-    expect_now(HOLD_N, "full halt");
-    if (full !== 1'b1) fail("full not set");
+    expect_skip(HOLD_N, "full halt");
+    fire(1'b0);
+    expect_stopped("falling after a skipped drain");
+    expect_now(HOLD_N, "falling after a skipped drain");
     storage_full = 1'b0;
     fire(1'b1);
     wait_hold("DRAIN_N after full");
     if (full !== 1'b0) fail("full not cleared");
     drain_n_sequence();
 
-    // safe during a delivery resets at once
+    // safe during a delivery resets at once, and flags cannot clock the reset
     fire(1'b1);
     wait (pbat === 1'b1);
     #100 safe = 1'b1;
@@ -271,12 +357,31 @@ module sequencer_tb;
     if (switches !== HOLD_P || det_run !== 1'b0) fail("safe did not reset");
     if (clk_req !== 1'b0) fail("clk_req high under safe");
     checking = 1'b0;
-    #500 safe = 1'b0;
+    peak = 1'b1;
+    falling = 1'b1;
+    #100;
+    if (clk_req !== 1'b0) fail("clk_req raised by a flag in reset");
+    peak = 1'b0;
+    falling = 1'b0;
+
+    // storage full from the reset: the first peak is drained, the second skipped
+    storage_full = 1'b1;
+    #400 safe = 1'b0;
     last_switches = switches;
     log_read = log_count;
+    settle_run = 1;
+    settle_expected = RESET_SETTLE_CLOCKS;
     checking = 1'b1;
     wait_hold("after safe");
     expect_now(HOLD_P, "after safe");
+    fire(1'b1);
+    wait_hold("DRAIN_P, full from the reset");
+    if (full !== 1'b1) fail("full not read at the first peak");
+    drain_p_sequence(12);
+    expect_skip(HOLD_N, "skip after the first drain");
+    fire(1'b0);
+    expect_stopped("falling after the skip");
+    expect_now(HOLD_N, "falling after the skip");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

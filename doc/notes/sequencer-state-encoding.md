@@ -1,8 +1,8 @@
 # Sequencer state encoding
 
-The sequencer keeps no separate state vector. The switch and enable outputs are the state flops, and one more flop (`to_hold_n`) tells apart the phases that share an output pattern. Each output is therefore either a flop or one gate of flops whose inputs never move in opposite directions at a clock edge, so no output glitches. One 6-bit down-counter times every counted phase.
+The sequencer keeps no separate state vector. The switch and enable outputs are the state flops, one more flop (`to_hold_n`) tells apart the phases that share an output pattern, and `swappable` records whether a falling flag may still swap the holds. Each output is therefore either a flop or one gate of flops whose inputs never move in opposite directions at a clock edge, so no output glitches. One 6-bit down-counter times every counted phase.
 
-We cut the synthesized netlist from 281 cells (2,662 transistors) to 129 cells (1,374 transistors) this way. The flops are 24 of those cells and 768 of the transistors.
+We cut the synthesized netlist from 281 cells (2,662 transistors) to 129 cells this way. The present netlist has 139 cells, 25 of them flops.
 
 ## Phases
 
@@ -10,7 +10,7 @@ A 1 in the table is a flop at 1. The counted phases run until the counter reache
 
 | phase | sax sbx say sby nx ny pinv | det_run chg_en zcs_en | to_hold_n | length |
 | --- | --- | --- | --- | --- |
-| HOLD_P settle | 0001110 | 000 | 0 | 4 clocks (5 after reset) |
+| HOLD_P settle | 0001110 | 000 | 0 | 60 clocks (5 after reset) |
 | HOLD_P wait | 0001110 | 100 | 0 | until peak or falling |
 | HOLD_P check | 0001110 | 110 | 0 | 16 clocks |
 | swap to HOLD_N | 0000110 | 000 | 1 | 1 |
@@ -23,7 +23,7 @@ A 1 in the table is a flop at 1. The counted phases run until the counter reache
 | to HOLD_N (INVEST 0) | 1010110 | 000 | 0 | 1 |
 | invest break | 1000100 | 000 | 0 | 1 |
 | invest | 1000101 | 000 | 0 | INVEST, at most 12 |
-| dump make | 1110110 | 000 | 1 | 1 |
+| dump make | 1010110 | 000 | 1 | 1 |
 | dump | 0110010 | 000 | 1 | QUARTER |
 | dump break | 0010010 | 000 | 1 | 1 |
 | HOLD_N settle, wait, check | 0010110 | as HOLD_P | 0 | as HOLD_P |
@@ -36,11 +36,11 @@ The three outputs made of gates are:
 
 - `pbat = zcs_en & ~ny & ~done_s`, high in deliver and low from the clock edge at which the synchronized zcs_done rises
 - `zcs_az = zcs_en & ~nx`
-- `clk_req = (en & ~safe) & (~det_run | chg_en) | peak | falling`
+- `clk_req = (en & ~safe) & (~det_run | chg_en | peak | falling & swappable)`
 
 ## Counter
 
-Every phase that is not counted loads the counter for the phase after it: QUARTER in the break and in dump make, the clamped INVEST in invest break, 16 in a wait that sees a peak, and 4 elsewhere. Counted phases decrement. The only counted phase followed straight by another is a check that finds storage full, which loads 4 for the settle itself.
+Every phase that is not counted loads the counter for the phase after it: QUARTER in the break and in dump make, the clamped INVEST in invest break, 16 in a wait that sees a peak, and 60 elsewhere. Counted phases decrement. The only counted phase followed straight by another is a check that finds storage full, which loads 60 for the settle itself.
 
 ## Changes from the first cut
 
