@@ -15,8 +15,7 @@ PERIOD_FIGURES = ("window_reached", "esto_nj", "ectl_nj", "esrc_nj", "window_us"
                   "idle_ctl_na")
 SEQUENCER_FIGURES = ("clock_pj", "static_na")
 ATTEMPTS = (".param step_cap=2u",
-            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5",
-            ".param step_cap=1.6u\n.option chgtol=1e-16")
+            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5")
 SIMULATIONS = {"plain": ("benches/harvest_period.sp", ".param invest_on=0"),
                "invest": ("benches/harvest_period.sp", ".param invest_on=1"),
                "sequencer": ("benches/sequencer_energy.sp", "")}

@@ -7,8 +7,7 @@ import macro_runs
 
 PHASE_FIGURES = ("window_reached", "settle_us", "first_drain_pct", "peak_v", "drain_ms")
 ATTEMPTS = (".param step_cap=2u",
-            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5",
-            ".param step_cap=1.6u\n.option chgtol=1e-16")
+            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5")
 SIMULATIONS = {f"phase{phase}": ("benches/startup.sp", f".param src_phase={phase}")
                for phase in (0, 180)}
 

@@ -11,15 +11,24 @@ xmon mon_d xdut.xctl.VBN 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
 save i(vlmeter) i(vmonmeter) v(sto) v(VSTO) v(PA) v(PB) v(xdut.pbat_g) v(VCTL)
 alter vinvsel dc = $&vcore
 
-* RUN TO THE FIRST DELIVERY
+* RUN TO THE END OF THE FIRST DELIVERY
+* The run halts at the first drain, follows the battery switch's gate through
+* the delivery and stops 200 ns after the switch opens.
 stop when i(vlmeter) > 1m
 tran 20n 4m 0 $&stepcap uic
 let tdrain = time[length(time) - 1]
-let tlast = tdrain + 20u
+let vgate = v(VCTL)[length(time) - 1]/2
 delete all
-stop when time > $&tlast
+stop when v(xdut.pbat_g) lt $&vgate
 resume
-let window_reached = time[length(time) - 1] ge tlast - 1u
+delete all
+stop when v(xdut.pbat_g) gt $&vgate
+resume
+let tlast = time[length(time) - 1] + 200n
+delete all
+stop when time gt $&tlast
+resume
+let window_reached = time[length(time) - 1] ge tlast - 1n
 
 * REFERENCE SETTLING
 * against its value just ahead of the first drain, because the transfer
@@ -33,8 +42,6 @@ let settle_us = (tsettle - en_start)*1e6
 
 * FIRST DRAIN
 * Storage energy up to the battery switch's opening, against CP's energy at the peak.
-meas tran vsettled find v(VCTL) at=$&tdrain
-let vgate = vsettled/2
 meas tran topen when v(xdut.pbat_g)=$&vgate rise=1 td=$&tdrain
 let tlook = tdrain - 50u
 let vcp = abs(v(PA) - v(PB))

@@ -8,7 +8,7 @@ After the run, every output of both views is taken in the middle of each 62.5 ns
 | --- | --- | --- | --- |
 | tt | 756 | 0 | 0 |
 | ff_hot | 756 | 0 | 0 |
-| ss_hot | SS_HOT | | |
-| ss_cold | SS_COLD | | |
+| ss_hot | 756 | 0 | 0 |
+| ss_cold | 756 | 0 | 0 |
 
 The sequence covers reset, the reset count, a stop in HOLD_P, the peak's synchronizer, the charge check, a drain with QUARTER = 6, the delivery, the transfer into HOLD_N and a stop there. INVEST is 0, so neither INVEST nor DUMP is compared, and FULL, FALLING and the swap paths stay low. The Icarus view started in its reset state although EN and SAFE assert the reset from time zero, so this bench needs no late reset edge. In a check run with only the Icarus view, the netlist's SAX node was tied to the view's SAY output, and the count read 84, all on SAX.
