@@ -131,12 +131,12 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
      - The run stops with timestep too small at the reference's ready edge.
      - stops the run
      - The ready flag switches through a current-limited comparator with a capacitor on every node of its feedback. The stop itself came from starved stages crossing their threshold inside one long step, and the whole-macro configurations set chgtol to 1e-16.
-     - reference bench (ready_edge_ns at every corner); harvest and startup benches pass the edge
+     - reference bench (ready_edge_ns at every corner); the harvest and startup runs pass the ready edge at every corner
    * - T3
      - The run stops on the storage ammeter's 0 V branch at the end of DUMP.
      - stops the run
      - Storage and control currents are read across 1 mohm resistors.
-     - harvest bench
+     - harvest bench (no stop on the ammeters since)
    * - T4
      - The detector fires at the start of HOLD_N, and a falling flag that stays high keeps the re-arm path and the clock running.
      - breaks the circuit
@@ -176,4 +176,4 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
 Status
 ------
 
-The whole-macro benches now run the sequencer's gate-level netlist in Icarus and finish periods at most corners. Each whole-macro row stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
+The whole-macro benches now run the sequencer's gate-level netlist in Icarus. Both periods of the harvest bench finish at ss_cold and ss_hot, while at tt and ff_hot a run still stops with timestep too small at a commutation. Each whole-macro row stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
