@@ -13,6 +13,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,9 +48,12 @@ def deck(path, header, netlist, params, folder, root=ROOT):
             raise FileNotFoundError(f"{image} is not built; run make all")
         name = image.name.lower()
         link = folder / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(image)
+        # Simulations of one bench write their decks at the same time, so the
+        # link is made under a name of its own and moved into place.
+        if not (link.is_symlink() and link.resolve() == image.resolve()):
+            spare = folder / f".{name}.{os.getpid()}.{threading.get_ident()}"
+            spare.symlink_to(image)
+            os.replace(spare, link)
         return f'sim_args=["{name}"]'
 
     body = COSIM.sub(local, body)

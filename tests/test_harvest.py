@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -132,3 +133,20 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
     assert macro_runs.figures(logs["one"], ("clock_pj", "static_na"))["clock_pj"] == 0.8
     assert (folder / "one.try1.log").exists() and (folder / "one.try2.log").exists()
     assert not (folder / "one.try3.log").exists()
+
+
+def test_decks_written_at_once_share_one_link(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "build").mkdir()
+    (root / "build" / "logic_image").write_text("image")
+    (root / "benches" / "top.sp").write_text(
+        'top\n.model logic d_cosim sim_args=["$ROOT/build/logic_image"]\n')
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        decks = list(pool.map(lambda k: macro_runs.deck("benches/top.sp", "/h", "/n", "", folder, root),
+                              range(32)))
+    assert all('sim_args=["logic_image"]' in text for text in decks)
+    assert (folder / "logic_image").resolve() == root / "build" / "logic_image"
+    assert sorted(path.name for path in folder.iterdir()) == ["logic_image"]
