@@ -32,7 +32,7 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 
 At tt the INVEST 0 period stops with timestep too small in every attempt, at the start of DRAIN_N (where PA is pulled to a junction below ground, as the design note on pads driven below ground at three commutations describes) or at the end of DELIVER_N, so the bench gives no figure there and harvest_typical is not met yet. At ff_hot the INVEST 12 period stops in every attempt at INVEST or its change into the dump. A development run at tt with the sequencer netlist before its dump join (`signoff sim signoff/harvester.toml harvest --corner tt`, schematic) finished the invested period with 35.0 nJ into storage, 1.78 nJ drawn by the control line and the macro's VDD pin, 49.3 nJ from the source, a precharge of 1.25 V, a PB peak of 2.25 V and a zero-current residual of 3.7%, while its INVEST 0 period stopped at 3.944 ms.
 
-In the peak bench 19 of the 20 samples at tt give a firing error of 0.80 to 4.35%, and sample 2 stops with timestep too small at 3.34 ms (harvester/peak, schematic). In the startup bench both enable phases stop before their first drain at ff_hot in every attempt. In an earlier run of the startup bench at tt (before its stop was moved to the end of the first delivery) both phases drained their first peak, with 84.4% (phase 0) and 85.3% (phase 180) of CP's energy reaching storage.
+In the peak bench 19 of the 20 samples at tt give a firing error of 0.80 to 4.35%, and sample 2 stops with timestep too small at 3.34 ms (harvester/peak, schematic). In the startup bench both enable phases stop before their first drain at ff_hot in both attempts. In an earlier run of the startup bench at tt (before its stop was moved to the end of the first delivery) both phases drained their first peak, with 84.4% (phase 0) and 85.3% (phase 180) of CP's energy reaching storage.
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the Icarus view) and the sequencer's own energy from its transistor netlist.
 
@@ -46,7 +46,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | ready flag edge, 10 to 90% | | 1.3 us tt, 0.87 us ff_hot | control/reference, schematic |
 | charge comparator trip | 3.22 to 3.30 V | 3.265 tt, 3.2675 ss_cold, 3.250 ss_hot, 3.270 ff_hot V | control/halt, schematic |
 | disabled zero-current sensor, uic power-up | at most 1 nA | 0.001 tt, 0.14 ff_hot nA | interface/sensor_idle, schematic |
-| zero-current residual at PBAT opening | at most 10% | 2.06% tt | interface/delivery, schematic |
+| zero-current residual at PBAT opening | at most 10% | 2.06% tt to 5.85% ff_hot | interface/delivery, schematic |
 | storage current with VDD absent, 3.3 V | at most 1 uA | 5.19 uA ff_hot (missed) | safety/vdd_absent, schematic |
 | sequencer energy a clock, static current | | 0.77 pJ and 22.4 nA tt, 0.59 pJ and 2.7 nA ss_cold, 0.59 pJ and 9.7 nA ss_hot | harvester/harvest (sequencer run), schematic |
 
@@ -60,7 +60,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | detector | 37 s | | control configuration |
 | reference | 3 s | | control configuration |
 | halt | 33 s | | control configuration |
-| delivery | 39 s | | interface configuration |
+| delivery | 39 s | | interface configuration (tt) |
 | sensor_idle | 2.5 s | | interface configuration |
 | sequencer_netlist | about 23 min | 5 min limit | times out in CI, see signoff/pending |
 | switch, drain, supervisor | 6, 82, 7 s | | power configuration, from the first cut |
