@@ -19,7 +19,7 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (its harvest and peak benches; the startup bench had not finished when the figures were taken), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (its harvest, peak and startup benches; some startup runs had not finished when the figures were taken), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. The block figures come from `signoff sim` or `signoff run` of the named configuration.
 
 ### Whole macro
 
@@ -32,7 +32,7 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 
 At tt the INVEST 0 period stops with timestep too small in every attempt, at the start of DRAIN_N (where PA is pulled to a junction below ground, as the design note on pads driven below ground at three commutations describes) or at the end of DELIVER_N, so the bench gives no figure there and harvest_typical is not met yet. At ff_hot the INVEST 12 period stops in every attempt at INVEST or its change into the dump. A development run at tt with the sequencer netlist before its dump join (`signoff sim signoff/harvester.toml harvest --corner tt`, schematic) finished the invested period with 35.0 nJ into storage, 1.78 nJ drawn by the control line and the macro's VDD pin, 49.3 nJ from the source, a precharge of 1.25 V, a PB peak of 2.25 V and a zero-current residual of 3.7%, while its INVEST 0 period stopped at 3.944 ms.
 
-In the peak bench 19 of the 20 samples at tt give a firing error of 0.80 to 4.35%, and sample 2 stops with timestep too small at 3.34 ms (harvester/peak, schematic). In the startup bench both enable phases stop before their first drain at ff_hot in both attempts. In an earlier run of the startup bench at tt (before its stop was moved to the end of the first delivery) both phases drained their first peak, with 84.4% (phase 0) and 85.3% (phase 180) of CP's energy reaching storage.
+In the peak bench 19 of the 20 samples at tt give a firing error of 0.80 to 4.35%, and sample 2 stops with timestep too small at 3.34 ms (harvester/peak, schematic). In the startup bench (same run) phase 0 settles the reference in 87.6 us at tt, 120.9 us at ss_cold and 93.4 us at ss_hot, and its first drain brings 84.4%, 82.4% and 82.1% of CP's energy into storage. At ss_cold the phase 180 run meets a time reversal of the Icarus view (a rejected step that d_cosim cannot take back) at 346.8 us, and its repeat stops there on a small timestep, and at ff_hot both phases stop before their first drain in both attempts. In an earlier run at tt phase 180 drained 85.3% of its first peak.
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the Icarus view) and the sequencer's own energy from its transistor netlist.
 
