@@ -70,7 +70,8 @@ def test_missing_or_failed_figures_fail(log):
         macro_runs.figures(log, ("clock_pj", "static_na"))
 
 
-def test_deck_inlines_includes_and_links_the_icarus_image(tmp_path):
+def project_with_image(tmp_path):
+    """A project root whose deck benches/top.sp loads build/logic_image, and a run folder."""
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
     (root / "build").mkdir()
@@ -80,6 +81,11 @@ def test_deck_inlines_includes_and_links_the_icarus_image(tmp_path):
     (root / "benches" / "top.sp").write_text("top title\n.include benches/view.sp\nr1 a 0 1k\n")
     folder = tmp_path / "run"
     folder.mkdir()
+    return root, folder
+
+
+def test_deck_inlines_includes_and_links_the_icarus_image(tmp_path):
+    root, folder = project_with_image(tmp_path)
     text = macro_runs.deck("benches/top.sp", "/h.spice", "/n.spice", ".param x=1", folder, root)
     lines = text.splitlines()
     assert lines[:4] == ["top title", ".include /h.spice", ".include /n.spice", ".param x=1"]
@@ -136,14 +142,7 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
 
 
 def test_decks_written_at_once_share_one_link(tmp_path):
-    root = tmp_path / "root"
-    (root / "benches").mkdir(parents=True)
-    (root / "build").mkdir()
-    (root / "build" / "logic_image").write_text("image")
-    (root / "benches" / "top.sp").write_text(
-        'top\n.model logic d_cosim sim_args=["$ROOT/build/logic_image"]\n')
-    folder = tmp_path / "run"
-    folder.mkdir()
+    root, folder = project_with_image(tmp_path)
     with ThreadPoolExecutor(max_workers=8) as pool:
         decks = list(pool.map(lambda k: macro_runs.deck("benches/top.sp", "/h", "/n", "", folder, root),
                               range(32)))
