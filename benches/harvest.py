@@ -14,8 +14,6 @@ PERIOD_FIGURES = ("window_reached", "esto_nj", "ectl_nj", "esrc_nj", "window_us"
                   "zcs_worst_pct", "pad_low_v", "pad_over_v", "precharge_v", "pb_peak_v",
                   "idle_ctl_na")
 SEQUENCER_FIGURES = ("clock_pj", "static_na")
-ATTEMPTS = (".param step_cap=2u",
-            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5")
 SIMULATIONS = {"plain": ("benches/harvest_period.sp", ".param invest_on=0"),
                "invest": ("benches/harvest_period.sp", ".param invest_on=1"),
                "sequencer": ("benches/sequencer_energy.sp", "")}
@@ -49,7 +47,7 @@ def combine(plain, invest, sequencer, vdd_core):
 
 
 def main():
-    logs = macro_runs.run(SIMULATIONS, ATTEMPTS)
+    logs = macro_runs.run(SIMULATIONS, macro_runs.ATTEMPTS)
     plain = macro_runs.figures(logs["plain"], PERIOD_FIGURES)
     invest = macro_runs.figures(logs["invest"], PERIOD_FIGURES)
     sequencer = macro_runs.figures(logs["sequencer"], SEQUENCER_FIGURES)

@@ -61,7 +61,7 @@ cfall FALL_H 0 10f
 
 .control
 save v(PA) v(PB) v(PEAK_H) v(FALL_H) v(VCTL)
-tran 50n 3.5m 0 5u uic
+tran 50n 3.5m 0 2u uic
 let vcp = abs(v(PA) - v(PB))
 let vhalf = v(VCTL)[length(time) - 1]/2
 let flags = max(v(PEAK_H), v(FALL_H))

@@ -6,8 +6,6 @@ reported.
 import macro_runs
 
 PHASE_FIGURES = ("window_reached", "settle_us", "first_drain_pct", "peak_v", "drain_ms")
-ATTEMPTS = (".param step_cap=2u",
-            ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5")
 SIMULATIONS = {f"phase{phase}": ("benches/startup.sp", f".param src_phase={phase}")
                for phase in (0, 180)}
 
@@ -19,7 +17,7 @@ def combine(phases):
 
 
 def main():
-    logs = macro_runs.run(SIMULATIONS, ATTEMPTS)
+    logs = macro_runs.run(SIMULATIONS, macro_runs.ATTEMPTS)
     phases = {name: macro_runs.figures(log, PHASE_FIGURES) for name, log in logs.items()}
     for name, phase in phases.items():
         if phase["window_reached"] != 1:

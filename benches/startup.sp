@@ -24,11 +24,14 @@ resume
 delete all
 stop when v(xdut.pbat_g) gt $&vgate
 resume
-let tlast = time[length(time) - 1] + 200n
+* The figures need 200 ns past the opening. The run goes 1 us further, because
+* a stop on time can leave the last point short of its time.
+let tneed = time[length(time) - 1] + 200n
+let tlast = tneed + 1u
 delete all
 stop when time gt $&tlast
 resume
-let window_reached = time[length(time) - 1] ge tlast - 1n
+let window_reached = time[length(time) - 1] ge tneed
 
 * REFERENCE SETTLING
 * against its value just ahead of the first drain, because the transfer

@@ -152,6 +152,11 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
      - slows the run
      - The whole-macro configurations set xtrtol to 7, and each run stops at the end of its window.
      - CPU time of each bench, recorded in the README
+   * - T7
+     - At the start of each drain the charge that lifts LX to the free pad's voltage returns through NY (100 ohm) into the grounded pad, which falls to a junction below ground (PA at -0.67 V at tt); whole-macro runs stopped at that edge.
+     - breaks the pad rows
+     - NY is 1 mm (about 2 ohm), and the LX switches close in about 9 ns and open in about 3 ns (weaker last pull-up of gate_driver_x, weaker last pull-down of gate_driver_p).
+     - switch bench, ron_ny (at most 4 ohm, formerly 50 to 200 ohm for the 100 ohm device); harvest bench, pad rows; the power-stage runs at tt in the design note on the drain start's return path
    * - F4
      - The disabled zero-current sensor leaves OUT2 floating, so its output inverter conducts.
      - breaks the circuit
@@ -176,4 +181,4 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
 Status
 ------
 
-The whole-macro benches now run the sequencer's gate-level netlist in Icarus. Both periods of the harvest bench finish at ss_cold and ss_hot, while at tt and ff_hot a run still stops with timestep too small at a commutation. Each whole-macro row stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
+The whole-macro benches run the sequencer's gate-level netlist in Icarus. Both periods of the harvest bench finish at tt, ss_cold and ss_hot, and harvest_typical is met at tt on the schematic. At ff_hot the invested period still stops in all three attempts of the bench. Each whole-macro row that is not met stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.

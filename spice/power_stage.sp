@@ -35,7 +35,7 @@ cw_sbx_gp sbx_gp VSS 300f  $ wire estimate 300 fF
 cw_say_g say_g VSS 100f    $ wire estimate 100 fF
 cw_sby_g sby_g VSS 100f    $ wire estimate 100 fF
 cw_nx_g nx_g VSS 100f      $ wire estimate 100 fF
-cw_ny_g ny_g VSS 20f       $ wire estimate 20 fF
+cw_ny_g ny_g VSS 100f      $ wire estimate 100 fF
 cw_pbat_g PBAT_G VSS 200f  $ wire estimate 200 fF
 cw_pinv_g PINV_G VSS 100f  $ wire estimate 100 fF
 * power nets between the switch arrays and the pads

@@ -19,20 +19,20 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (its harvest, peak and startup benches; some startup runs had not finished when the figures were taken), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures at tt, ss_cold and ss_hot and the peak figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (harvester/harvest and harvester/peak), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. The ff_hot harvest figures and the startup figures come from `signoff sim signoff/harvester.toml harvest --corner ff_hot` and `signoff sim signoff/harvester.toml startup` on the same tree after the change of the command benches' third attempt and of the startup deck's end check. The block figures come from `signoff sim` or `signoff run` of the named configuration.
 
 ### Whole macro
 
 | corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | not measured | not measured | | | | | | | | |
-| ss_cold | 16.0 nJ | 28.7 nJ | 1.79 | 69% | 0.40 uW | 2.6% | -0.61 V | -0.34 V | 1.10 V | 2.06 V |
-| ss_hot | 16.9 nJ | 29.7 nJ | 1.76 | 66% | 0.44 uW | 1.0% | -0.62 V | -0.32 V | 1.09 V | 2.08 V |
+| tt | 17.0 nJ | 33.0 nJ | 1.94 | 67.7% | 0.61 uW | 3.2% | -0.44 V | -0.45 V | 1.25 V | 2.25 V |
+| ss_cold | 15.8 nJ | 28.7 nJ | 1.82 | 69.8% | 0.40 uW | 2.0% | -0.50 V | -0.34 V | 1.10 V | 2.06 V |
+| ss_hot | 16.7 nJ | 29.8 nJ | 1.78 | 67.5% | 0.44 uW | 0.76% | -0.44 V | -0.33 V | 1.09 V | 2.07 V |
 | ff_hot | not measured | not measured | | | | | | | | |
 
-At tt the INVEST 0 period stops with timestep too small in every attempt, at the start of DRAIN_N (where PA is pulled to a junction below ground, as the design note on pads driven below ground at three commutations describes) or at the end of DELIVER_N, so the bench gives no figure there and harvest_typical is not met yet. At ff_hot the INVEST 12 period stops in every attempt at INVEST or its change into the dump. A development run at tt with the sequencer netlist before its dump join (`signoff sim signoff/harvester.toml harvest --corner tt`, schematic) finished the invested period with 35.0 nJ into storage, 1.78 nJ drawn by the control line and the macro's VDD pin, 49.3 nJ from the source, a precharge of 1.25 V, a PB peak of 2.25 V and a zero-current residual of 3.7%, while its INVEST 0 period stopped at 3.944 ms.
+At tt the INVEST 0 period finished on its second attempt and the INVEST 12 period on its first, at ss_cold and ss_hot both on their first. The lowest pad at these corners is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.08 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the INVEST 12 period stops in all three attempts (timestep too small at 2.068 ms with gear, no drain within 6 ms with the tighter tolerances, timestep too small at 5.492 ms with trapezoidal integration), so the bench gives no figure there. Its INVEST 0 period finished on the trapezoidal attempt with 19.2 nJ into storage, 3.98 nJ drawn by the control line and VDD, a worst zero-current residual of 14.5% (PBAT opening with 2.0 mA of a 14.2 mA peak still flowing) and 172 nA of control current while idle.
 
-In the peak bench 19 of the 20 samples at tt give a firing error of 0.80 to 4.35%, and sample 2 stops with timestep too small at 3.34 ms (harvester/peak, schematic). In the startup bench (same run) phase 0 settles the reference in 87.6 us at tt, 120.9 us at ss_cold and 93.4 us at ss_hot, and its first drain brings 84.4%, 82.4% and 82.1% of CP's energy into storage. At ss_cold the phase 180 run meets a time reversal of the Icarus view (a rejected step that d_cosim cannot take back) at 346.8 us, and its repeat stops there on a small timestep, and at ff_hot both phases stop before their first drain in both attempts. In an earlier run at tt phase 180 drained 85.3% of its first peak.
+In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench phase 0 settles the reference in 87.6 us at tt, 120.9 us at ss_cold, 93.4 us at ss_hot and 57.8 us at ff_hot, and its first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage. Phase 180 drains 85.4%, 83.5% and 87.1% at tt, ss_cold and ff_hot, but its monitored bias current leaves the 5% band once more 297, 334 and 317 us after enable, so reference_settle is missed at those corners; the excursion is new since NY was made 1 mm and its cause is not traced yet. At ss_hot phase 180 stops with timestep too small in all three attempts, just after the first delivery's PBAT opening (harvester/startup, schematic).
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the Icarus view) and the sequencer's own energy from its transistor netlist.
 
@@ -54,9 +54,9 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 
 | bench | CPU | budget | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 48 min at ss_hot with every run finishing at its first attempt, 67 min at ss_cold with one repeated run (the repeat of a stopped run is where most of the time goes) | about 10 min an INVEST case | over budget: the step control follows starved stages (chgtol 3e-16), and a run that stops is repeated |
-| startup (two phases side by side) | about 12 min a phase | about 5 min a phase | over budget for the same reasons |
-| peak (one sample) | about 120 s | about 90 s a sample | over budget, 20 samples at tt |
+| harvest (two periods and the sequencer run, side by side) | 51 min at tt with one repeated run, 41 min at ss_cold and at ss_hot with every run finishing at its first attempt; at ff_hot three attempts of each period, about 25 minutes of wall time on three cores (the failed command prints no CPU time) | about 10 min an INVEST case | over budget: the step control follows starved stages (chgtol 3e-16), and a run that stops is repeated |
+| startup (two phases side by side) | 19 min at tt, 22 min at ss_cold and 24 min at ff_hot (the last two with repeated runs) | about 5 min a phase | over budget for the same reasons |
+| peak (one sample) | 87 to 129 s | about 90 s a sample | over budget, 20 samples at tt |
 | detector | 37 s | | control configuration |
 | reference | 3 s | | control configuration |
 | halt | 33 s | | control configuration |
@@ -75,7 +75,7 @@ The harvest and startup benches are command benches (benches/harvest.py and benc
 - The whole macro runs on transistors, except the sequencer, whose synthesized gate-level netlist (the one the flow places) runs in Icarus through d_cosim. Bridges at half the core supply carry its inputs, and each output reaches its level shifter through one kit buffer on transistors (benches/sequencer_icarus.sp).
 - The harvest bench runs one period with INVEST 0 and one with INVEST 12. Each starts from zero with the supplies ramping, and its window opens 20 us ahead of the first positive-peak drain and lasts 3.5 ms. The run stops at the end of the window. Energy into storage and the control draw are read across 1 mohm ammeters in the storage and control lines.
 - The sequencer in Icarus draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
-- A whole-macro run that stops on a small timestep is repeated once with chgtol 2e-16 and vntol 10 uV, where the stop often moves. The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
+- A whole-macro run that stops on a small timestep is repeated with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and then with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
 
 ## Getting started
 
