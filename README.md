@@ -66,7 +66,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | switch, drain, supervisor | 6, 82, 7 s | | power configuration, from the first cut |
 | vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
 
-CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes.
+CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 94a74c3 took 77 minutes on 8 cores and 355 minutes of CPU, most of it in the harvester configuration's repeated whole-macro runs.
 
 ## How the whole-macro figures are made
 
