@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 310 0 0 {name=l12_0 lab=GP}
 C {lab_pin.sym} 180 340 0 0 {name=l12_1 lab=n3}
 C {lab_pin.sym} 220 370 0 0 {name=l12_2 lab=VSS}
 C {lab_pin.sym} 220 340 0 0 {name=l12_3 lab=VSS}
-T {last stage for the 12 mm SBX PMOS half: slow on, fast off} 180 385 0 0 0.2 0.2 {}
+T {last stage for the 12 mm SBX PMOS half: pull-down a third of the pull-up, about 5 ns on at tt} 180 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 340 0 0 {name=MP_4 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l13_0 lab=GP}
 C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=n3}

@@ -78,7 +78,7 @@ C {lab_pin.sym} 220 310 0 0 {name=l12_0 lab=G}
 C {lab_pin.sym} 180 340 0 0 {name=l12_1 lab=n2}
 C {lab_pin.sym} 220 370 0 0 {name=l12_2 lab=VSS}
 C {lab_pin.sym} 220 340 0 0 {name=l12_3 lab=VSS}
-T {last stage for the 10 mm SBX NMOS half: 3 ns off, about 9 ns on} 180 385 0 0 0.2 0.2 {}
+T {last stage for the 10 mm SBX NMOS half: pull-up a third of the pull-down, so LX switches close slower than they open} 180 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 340 0 0 {name=MP_3 l=0.5u w=125u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l13_0 lab=G}
 C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=n2}

@@ -155,7 +155,7 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
    * - T7
      - At the start of each drain the charge that lifts LX to the free pad's voltage returns through NY (100 ohm) into the grounded pad, which falls to a junction below ground (PA at -0.67 V at tt); whole-macro runs stopped at that edge.
      - breaks the pad rows
-     - NY is 1 mm (about 2 ohm), and the LX switches close in about 9 ns and open in about 3 ns (weaker last pull-up of gate_driver_x, weaker last pull-down of gate_driver_p).
+     - NY is 1 mm (about 2 ohm), and the LX switches close more slowly than they open (last pull-up of gate_driver_x and last pull-down of gate_driver_p a third of their former width; SBX's PMOS gate now falls in 4.9 ns instead of 1.6 ns at tt).
      - switch bench, ron_ny (at most 4 ohm, formerly 50 to 200 ohm for the 100 ohm device); harvest bench, pad rows; the power-stage runs at tt in the design note on the drain start's return path
    * - F4
      - The disabled zero-current sensor leaves OUT2 floating, so its output inverter conducts.

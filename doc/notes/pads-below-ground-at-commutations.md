@@ -10,4 +10,4 @@ The first whole invested period at tt (harvest bench, schematic) kept every pad 
 
 The pad rows (pads_above_ground, pads_below_storage) stand in signoff/pending with these values. The first case needs a softer turn-on of the pad switch at the start of each drain (a slower edge limits the charging current, and with it the drop across NY) or a stronger path from ground to the grounded pad while the drain starts. The second needs the LX change at the end of the dump to wait for the inductor current to cross zero, which the drain bench's residual figure can set. Neither is built yet.
 
-The first case is fixed (the note on the drain start's return path): NY is 1 mm and the LX switches close in about 9 ns. The LX float at the end of the dump is still open.
+The first case is fixed (the note on the drain start's return path): NY is 1 mm and the LX switches close more slowly. The LX float at the end of the dump is still open.
