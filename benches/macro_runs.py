@@ -24,7 +24,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 # Settings of each attempt at a whole-macro simulation, in order. A run that stops
 # with a small timestep is repeated with tighter charge and voltage tolerances,
 # where the stop often moves, and then with trapezoidal integration, which got
-# past the DRAIN_P to DELIVER_P change at ff_hot where every gear setting stopped.
+# past the DRAIN_P to DELIVER_P change at ff_hot where both gear attempts stopped.
 ATTEMPTS = (".param step_cap=2u",
             ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5",
             ".param step_cap=2u\n.option method=trap")
