@@ -22,10 +22,12 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 # Settings of each attempt at a whole-macro simulation, in order. A run that stops
-# with a small timestep is repeated with tighter charge and voltage tolerances,
-# where the stop often moves, and then with trapezoidal integration, which got
-# past the DRAIN_P to DELIVER_P change at ff_hot where both gear attempts stopped.
+# with a small timestep is repeated with the step capped at 1 us, which got past
+# the DRAIN_P to DELIVER_P change at ff_hot and the first delivery of startup's
+# phase 180 at ss_hot; then with tighter charge and voltage tolerances, where the
+# stop often moves; and last with trapezoidal integration.
 ATTEMPTS = (".param step_cap=2u",
+            ".param step_cap=1u",
             ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5",
             ".param step_cap=2u\n.option method=trap")
 FAILURE = re.compile(r"timestep too small|simulation aborted|^Error|iteration limit",

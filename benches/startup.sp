@@ -4,11 +4,22 @@ startup: enable at one source phase, through the first drain
 .csparam stepcap={step_cap}
 
 * unit mirror on the reference's NMOS bias line, loaded like one user
-vmonmeter sto mon_d 0
+* Its drain sits on a quiet bench source at the storage voltage: on the storage
+* node, which carries the drivers' milliamps, the meter's 10 nA came out in
+* rounding steps of about 1 nA whenever the clock ran.
+vmonsupply mon_s 0 {vdd}
+vmonmeter mon_s mon_d 0
 xmon mon_d xdut.xctl.VBN 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
+* The meter is read through a 1 us low-pass (1 V a nA). Each switch and level
+* shifter edge kicks the bias line for a few nanoseconds, up to 80% of the
+* monitor current at phase 180's change from HOLD_P to HOLD_N; that is coupling,
+* not settling. The filter itself settles within 5% in 3 us.
+hmonsense mon_i 0 vmonmeter 1e9
+rmonfilter mon_i mon_f 1meg
+cmonfilter mon_f 0 1p
 
 .control
-save i(vlmeter) i(vmonmeter) v(sto) v(VSTO) v(PA) v(PB) v(xdut.pbat_g) v(VCTL)
+save i(vlmeter) v(mon_f) v(sto) v(VSTO) v(PA) v(PB) v(xdut.pbat_g) v(VCTL)
 alter vinvsel dc = $&vcore
 
 * RUN TO THE END OF THE FIRST DELIVERY
@@ -38,8 +49,8 @@ let window_reached = time[length(time) - 1] ge tneed
 * itself moves the bias lines
 let tref = tdrain - 5u
 let tref_start = tdrain - 25u
-meas tran ifinal avg i(vmonmeter) from=$&tref_start to=$&tref
-let error = abs(i(vmonmeter)/ifinal - 1)*(time lt tref)
+meas tran ifinal avg v(mon_f) from=$&tref_start to=$&tref
+let error = abs(v(mon_f)/ifinal - 1)*(time lt tref)
 meas tran tsettle when error=0.05 cross=last
 let settle_us = (tsettle - en_start)*1e6
 

@@ -130,7 +130,7 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
    * - T2
      - The run stops with timestep too small at the reference's ready edge.
      - stops the run
-     - The ready flag switches through a current-limited comparator with a capacitor on every node of its feedback. The stop itself came from starved stages crossing their threshold inside one long step, and the whole-macro configurations set chgtol to 1e-16.
+     - The ready flag switches through a current-limited comparator with a capacitor on every node of its feedback. The stop itself came from starved stages crossing their threshold inside one long step, and the whole-macro configurations set chgtol to 3e-16.
      - reference bench (ready_edge_ns at every corner); the harvest and startup runs pass the ready edge at every corner
    * - T3
      - The run stops on the storage ammeter's 0 V branch at the end of DUMP.
@@ -157,6 +157,11 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
      - breaks the pad rows
      - NY is 1 mm (about 2 ohm), and the LX switches close more slowly than they open (last pull-up of gate_driver_x and last pull-down of gate_driver_p a third of their former width; SBX's PMOS gate now falls in 4.9 ns instead of 1.6 ns at tt).
      - switch bench, ron_ny (at most 4 ohm, formerly 50 to 200 ohm for the 100 ohm device); harvest bench, pad rows; the power-stage runs at tt in the design note on the drain start's return path
+   * - T8
+     - The startup bench read the reference's monitor current through a 0 V meter on the storage node, unfiltered, so meter rounding while the clock ran (steps of about 1 nA in 10 nA) and nanosecond kicks at switch edges counted as unsettled; phase 180's change from HOLD_P to HOLD_N set 297 to 334 us.
+     - measures something else
+     - The monitor's drain sits on its own bench source at the storage voltage, and its current is read through a 1 us low-pass.
+     - startup bench, reference_settle at every corner (73.1 us at tt, 102.1 us at ss_cold)
    * - F4
      - The disabled zero-current sensor leaves OUT2 floating, so its output inverter conducts.
      - breaks the circuit
@@ -181,4 +186,4 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
 Status
 ------
 
-The whole-macro benches run the sequencer's gate-level netlist in Icarus. Both periods of the harvest bench finish at tt, ss_cold and ss_hot, and harvest_typical is met at tt on the schematic. At ff_hot the invested period still stops in all three attempts of the bench. Each whole-macro row that is not met stands in signoff/pending with its value or the reason it has none. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
+The whole-macro benches run the sequencer's gate-level netlist in Icarus. Both periods of the harvest bench and both phases of the startup bench finish at every corner, and harvest_typical is met at tt on the schematic. The whole-macro rows still missed are zcs_residual at ff_hot (14.7%) and pads_above_ground (LX at the end of the dump, -0.37 to -0.50 V); they stand in signoff/pending with their values. The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.

@@ -19,7 +19,7 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures at tt, ss_cold and ss_hot and the peak figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (harvester/harvest and harvester/peak), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. The ff_hot harvest figures and the startup figures come from `signoff sim signoff/harvester.toml harvest --corner ff_hot` and `signoff sim signoff/harvester.toml startup` on the same tree after the change of the command benches' third attempt and of the startup deck's end check. The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures at tt, ss_cold and ss_hot and the peak figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (harvester/harvest and harvester/peak), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. In that run a stopped run was repeated first with tighter tolerances. The benches now try a 1 us step cap before those; of the runs at tt, ss_cold and ss_hot it touches only tt's INVEST 0 period, which stops with the 1 us cap as well (run by hand) and then finishes on the same tighter tolerances as before, so those figures stand. The ff_hot harvest figures come from `signoff sim signoff/harvester.toml harvest --corner ff_hot` and the startup figures from `signoff sim signoff/harvester.toml startup`, both on the same tree after the 1 us attempt was added and the startup deck's reference monitor was changed (the design note on reference settling and meter noise). The block figures come from `signoff sim` or `signoff run` of the named configuration.
 
 ### Whole macro
 
@@ -28,11 +28,11 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 | tt | 17.0 nJ | 33.0 nJ | 1.94 | 67.7% | 0.61 uW | 3.2% | -0.44 V | -0.45 V | 1.25 V | 2.25 V |
 | ss_cold | 15.8 nJ | 28.7 nJ | 1.82 | 69.8% | 0.40 uW | 2.0% | -0.50 V | -0.34 V | 1.10 V | 2.06 V |
 | ss_hot | 16.7 nJ | 29.8 nJ | 1.78 | 67.5% | 0.44 uW | 0.76% | -0.44 V | -0.33 V | 1.09 V | 2.07 V |
-| ff_hot | not measured | not measured | | | | | | | | |
+| ff_hot | 11.8 nJ | 31.2 nJ | 2.63 | 54.8% | 2.23 uW | 14.7% | -0.37 V | -0.68 V | 1.51 V | 2.52 V |
 
-At tt the INVEST 0 period finished on its second attempt and the INVEST 12 period on its first, at ss_cold and ss_hot both on their first. The lowest pad at these corners is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.08 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the INVEST 12 period stops in all three attempts (timestep too small at 2.068 ms with gear, no drain within 6 ms with the tighter tolerances, timestep too small at 5.492 ms with trapezoidal integration), so the bench gives no figure there. Its INVEST 0 period finished on the trapezoidal attempt with 19.2 nJ into storage, 3.98 nJ drawn by the control line and VDD, a worst zero-current residual of 14.5% (PBAT opening with 2.0 mA of a 14.2 mA peak still flowing) and 172 nA of control current while idle.
+At tt the INVEST 0 period finished on the tighter tolerances after the 2 us and 1 us step caps had stopped, and the INVEST 12 period on its first attempt; at ss_cold and ss_hot both finished on their first, and at ff_hot both on the 1 us step cap. The lowest pad at every corner is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.1 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing in both periods, so the zero-current residual is 14.7%, over its 10% bound; its cause is not traced yet. The controller figure is bounded at tt only; at ff_hot it is 2.23 uW, of which the sequencer's static current (665 nA at 1.32 V, the transistor run) makes about 0.88 uW, and the control draw (7.3 nJ over the window, sequencer included) takes the net energy without investment down to 11.8 nJ.
 
-In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench phase 0 settles the reference in 87.6 us at tt, 120.9 us at ss_cold, 93.4 us at ss_hot and 57.8 us at ff_hot, and its first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage. Phase 180 drains 85.4%, 83.5% and 87.1% at tt, ss_cold and ff_hot, but its monitored bias current leaves the 5% band once more 297, 334 and 317 us after enable, so reference_settle is missed at those corners; the excursion is new since NY was made 1 mm and its cause is not traced yet. At ss_hot phase 180 stops with timestep too small in all three attempts, just after the first delivery's PBAT opening (harvester/startup, schematic).
+In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.1 us at ss_cold, 89.4 us at ss_hot and 49.3 us at ff_hot, the two phases within 0.3 us of each other, and the first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage (worse phase; harvester/startup, schematic). The monitor reads the reference's bias current through a 1 us low-pass, with its drain on a quiet bench source: read across the storage node without a filter, meter rounding while the clock ran and nanosecond kicks at switch edges had counted as unsettled (the design note on reference settling and meter noise).
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the Icarus view) and the sequencer's own energy from its transistor netlist.
 
@@ -48,14 +48,14 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | disabled zero-current sensor, uic power-up | at most 1 nA | 0.001 tt, 0.14 ff_hot nA | interface/sensor_idle, schematic |
 | zero-current residual at PBAT opening | at most 10% | 2.06% tt to 5.85% ff_hot | interface/delivery, schematic |
 | storage current with VDD absent, 3.3 V | at most 1 uA | 5.19 uA ff_hot (missed) | safety/vdd_absent, schematic |
-| sequencer energy a clock, static current | | 0.77 pJ and 22.4 nA tt, 0.59 pJ and 2.7 nA ss_cold, 0.59 pJ and 9.7 nA ss_hot | harvester/harvest (sequencer run), schematic |
+| sequencer energy a clock, static current | | 0.77 pJ and 22.4 nA tt, 0.59 pJ and 2.7 nA ss_cold, 0.59 pJ and 9.7 nA ss_hot, 1.13 pJ and 665 nA ff_hot | harvester/harvest (sequencer run), schematic |
 
 ### CPU time
 
 | bench | CPU | budget | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 51 min at tt with one repeated run, 41 min at ss_cold and at ss_hot with every run finishing at its first attempt; at ff_hot three attempts of each period, about 25 minutes of wall time on three cores (the failed command prints no CPU time) | about 10 min an INVEST case | over budget: the step control follows starved stages (chgtol 3e-16), and a run that stops is repeated |
-| startup (two phases side by side) | 19 min at tt, 22 min at ss_cold and 24 min at ff_hot (the last two with repeated runs) | about 5 min a phase | over budget for the same reasons |
+| harvest (two periods and the sequencer run, side by side) | 51 min at tt with one repeated run, 41 min at ss_cold and at ss_hot with every run finishing at its first attempt (the harvester run named above); 36 min at ff_hot, both periods repeated once. One INVEST 12 period at tt alone: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner, and a run that stops is repeated; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
+| startup (two phases side by side) | 11 min at tt, 16 min at ss_cold, 15 min at ss_hot and 10 min at ff_hot (ss_cold and ss_hot with one run repeated) | about 5 min a phase | over budget at ss_cold and ss_hot, where a run is repeated |
 | peak (one sample) | 87 to 129 s | about 90 s a sample | over budget, 20 samples at tt |
 | detector | 37 s | | control configuration |
 | reference | 3 s | | control configuration |
@@ -75,7 +75,7 @@ The harvest and startup benches are command benches (benches/harvest.py and benc
 - The whole macro runs on transistors, except the sequencer, whose synthesized gate-level netlist (the one the flow places) runs in Icarus through d_cosim. Bridges at half the core supply carry its inputs, and each output reaches its level shifter through one kit buffer on transistors (benches/sequencer_icarus.sp).
 - The harvest bench runs one period with INVEST 0 and one with INVEST 12. Each starts from zero with the supplies ramping, and its window opens 20 us ahead of the first positive-peak drain and lasts 3.5 ms. The run stops at the end of the window. Energy into storage and the control draw are read across 1 mohm ammeters in the storage and control lines.
 - The sequencer in Icarus draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
-- A whole-macro run that stops on a small timestep is repeated with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and then with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
+- A whole-macro run that stops on a small timestep is repeated with the step capped at 1 us in place of 2 us, then with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and last with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
 
 ## Getting started
 
