@@ -30,7 +30,7 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 | ss_hot | 16.7 nJ | 29.8 nJ | 1.78 | 67.5% | 0.44 uW | 0.76% | -0.44 V | -0.33 V | 1.09 V | 2.07 V |
 | ff_hot | 11.8 nJ | 31.2 nJ | 2.63 | 54.8% | 2.23 uW | 14.7% | -0.37 V | -0.68 V | 1.51 V | 2.52 V |
 
-At tt the INVEST 0 period finished on the tighter tolerances after the 2 us and 1 us step caps had stopped, and the INVEST 12 period on its first attempt; at ss_cold and ss_hot both finished on their first, and at ff_hot both on the 1 us step cap. The lowest pad at every corner is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.1 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing in both periods, so the zero-current residual is 14.7%, over its 10% bound; its cause is not traced yet. The controller figure is bounded at tt only; at ff_hot it is 2.23 uW, of which the sequencer's static current (665 nA at 1.32 V, the transistor run) makes about 0.88 uW, and the control draw (7.3 nJ over the window, sequencer included) takes the net energy without investment down to 11.8 nJ.
+At tt the INVEST 0 period finished on the tighter tolerances after the 2 us and 1 us step caps had stopped, and the INVEST 12 period on its first attempt; at ss_cold and ss_hot both finished on their first, and at ff_hot both on the 1 us step cap. The lowest pad at every corner is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.1 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing in both periods, so the zero-current residual is 14.7%, over its 10% bound. This matches the design review's F2, which puts it on the sensor's early-trip current, biased from an rhigh resistor off VCTL; its fix is not built yet. The controller figure is bounded at tt only; at ff_hot it is 2.23 uW, of which the sequencer's static current (665 nA at 1.32 V, the transistor run) makes about 0.88 uW, and the control draw (7.3 nJ over the window, sequencer included) takes the net energy without investment down to 11.8 nJ.
 
 In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.1 us at ss_cold, 89.4 us at ss_hot and 49.3 us at ff_hot, the two phases within 0.3 us of each other, and the first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage (worse phase; harvester/startup, schematic). The monitor reads the reference's bias current through a 1 us low-pass, with its drain on a quiet bench source: read across the storage node without a filter, meter rounding while the clock ran and nanosecond kicks at switch edges had counted as unsettled (the design note on reference settling and meter noise).
 
