@@ -19,7 +19,7 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures at tt, ss_cold and ss_hot and the peak figures come from one `signoff run -j 3 signoff/harvester.toml` in this tree (harvester/harvest and harvester/peak), whose per-corner logs signoff leaves in build/signoff/harvester/spec/. In that run a stopped run was repeated first with tighter tolerances. The benches now try a 1 us step cap before those; of the runs at tt, ss_cold and ss_hot it touches only tt's INVEST 0 period, which stops with the 1 us cap as well (run by hand) and then finishes on the same tighter tolerances as before, so those figures stand. The ff_hot harvest figures come from `signoff sim signoff/harvester.toml harvest --corner ff_hot` and the startup figures from `signoff sim signoff/harvester.toml startup`, both on the same tree after the 1 us attempt was added and the startup deck's reference monitor was changed (the design note on reference settling and meter noise). The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures and the peak figures come from the clean-clone `.ci/run` of commit 9d750f3, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The same harvest figures at ff_hot and startup figures at every corner had come from `signoff sim` of those benches in this tree, and the same harvest figures at tt, ss_cold and ss_hot from an earlier `signoff run` of the configuration on the same circuit. The block figures come from `signoff sim` or `signoff run` of the named configuration.
 
 ### Whole macro
 
@@ -54,9 +54,9 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 
 | bench | CPU | budget | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 51 min at tt with one repeated run, 41 min at ss_cold and at ss_hot with every run finishing at its first attempt (the harvester run named above); 36 min at ff_hot, both periods repeated once. One INVEST 12 period at tt alone: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner, and a run that stops is repeated; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
-| startup (two phases side by side) | 11 min at tt, 16 min at ss_cold, 15 min at ss_hot and 10 min at ff_hot (ss_cold and ss_hot with one run repeated) | about 5 min a phase | over budget at ss_cold and ss_hot, where a run is repeated |
-| peak (one sample) | 87 to 129 s | about 90 s a sample | over budget, 20 samples at tt |
+| harvest (two periods and the sequencer run, side by side) | 40 min at tt (INVEST 0 finishing on its third attempt), 31 min at ss_cold and 30 min at ss_hot (every run on its first), 35 min at ff_hot (both periods on their second), in the CI run named above. One INVEST 12 period at tt alone: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner, and a run that stops is repeated; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
+| startup (two phases side by side) | 17 min at tt, 23 min at ss_cold, 22 min at ss_hot and 14 min at ff_hot in the CI run (ss_cold and ss_hot with one run repeated); 11, 16, 15 and 10 min in a `signoff sim` of the bench alone | about 5 min a phase | over budget at ss_cold and ss_hot, where a run is repeated |
+| peak (one sample) | 64 to 127 s in the CI run | about 90 s a sample | over budget, 20 samples at tt |
 | detector | 37 s | | control configuration |
 | reference | 3 s | | control configuration |
 | halt | 33 s | | control configuration |
@@ -66,7 +66,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | switch, drain, supervisor | 6, 82, 7 s | | power configuration, from the first cut |
 | vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
 
-CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 94a74c3 took 77 minutes on 8 cores and 355 minutes of CPU, most of it in the harvester configuration's repeated whole-macro runs.
+CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 9d750f3 took 59 minutes on 8 cores and 276 minutes of CPU (355 minutes for commit 94a74c3, whose whole-macro runs were repeated more often), most of it in the harvester configuration's whole-macro runs.
 
 ## How the whole-macro figures are made
 
