@@ -5,7 +5,7 @@ harvest period: the whole macro over one period from its first positive-peak dra
 .csparam invest_code={invest_on}
 
 .control
-save v(sto) v(VSTO) v(VCTL) v(VDD) i(vddmeter) i(vlmeter) v(PA) v(PB) v(LX) v(CLK) v(CLK_REQ)
+save v(sto) v(VSTO) v(VCTL) v(VDD) i(vddmeter) i(vlmeter) v(PA) v(PB) v(LX) v(LY) v(CLK) v(CLK_REQ)
 + v(xdut.pbat_g) @ipz[current]
 if invest_code > 0
   alter vinvsel dc = $&vcore
@@ -47,10 +47,9 @@ let rising = (high[1,points - 1] gt high[0,points - 2]) and inside[1,points - 1]
 let clocks = mean(rising)*(points - 1)
 
 * PADS AGAINST THE RAILS
-* LY is left out because the driver gaps are made on its side.
 let pad_low_v = 10
 let pad_over_v = -10
-foreach pad PA PB LX
+foreach pad PA PB LX LY
   let low = v($pad)
   let over = v($pad) - v(VSTO)
   meas tran padmin min low from=$&tstart to=$&tstop
@@ -65,7 +64,8 @@ end
 
 * BATTERY SWITCH OPENINGS
 * Each opening is held against the largest inductor current in the 5 us before it,
-* which is that delivery's drain peak.
+* which is that delivery's drain peak. The current is read at the crossing itself,
+* because a time passed through a variable comes back on a 10 ns grain.
 meas tran vsettled find v(VCTL) at=$&tstart
 let vgate = vsettled/2
 let shut = v(xdut.pbat_g) gt vgate
@@ -75,7 +75,7 @@ let k = 1
 while k le openings
   meas tran topen when v(xdut.pbat_g)=$&vgate rise=$&k td=$&tstart
   let tlook = topen - 5u
-  meas tran iopen find i(vlmeter) at=$&topen
+  meas tran iopen find i(vlmeter) when v(xdut.pbat_g)=$&vgate rise=$&k td=$&tstart
   meas tran ipeak max i(vlmeter) from=$&tlook to=$&topen
   let share = 100*abs(iopen)/ipeak
   echo "opening $&k at $&topen s: $&iopen A of $&ipeak A"

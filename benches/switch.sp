@@ -27,14 +27,14 @@ xsbx V sbx_b g_sbx_n g_sbx_p VCTL 0 switch_sbx
 vsbx vp sbx_b 0
 
 * SAY AND SBY
-xsay_drv req_on req_off VCTL VCTL g_say VCTL 0 gate_driver_y
+xsay_drv req_on req_off VCTL VCTL 0 g_say VCTL 0 gate_driver_y
 xsay V say_b g_say 0 switch_say
 vsay vp say_b 0
 
 * NX AND NY
 * Their grounded terminal is swept with the other through a separate source.
 xnx_drv req_on req_off VCTL VCTL g_nx VCTL 0 gate_driver_x
-xny_drv req_on req_off VCTL VCTL g_ny VCTL 0 gate_driver_y
+xny_drv req_on req_off req_off req_off VCTL VCTL g_ny VCTL 0 gate_driver_ny
 xnx nx_a g_nx nx_s switch_nx
 xny ny_a g_ny ny_s switch_ny
 vnx_s nx_s V 0
@@ -43,20 +43,20 @@ vny_s ny_s V 0
 vny vp ny_a 0
 
 * PBAT AND PINV ON, AT VSTO
-xpbat_drv req_on req_off req_off 0 0 0 g_pbat VCTL 0 battery_driver
+xpbat_drv req_on req_off req_off 0 0 0 VCTL g_pbat VCTL 0 battery_driver
 xpbat pbat_ly VSTO g_pbat battery_switch
 vpbat_ly pbat_src pbat_ly 0
 vpbat_src pbat_src 0 {vdd + 0.01}
-xpinv_drv req_on req_off 0 0 0 g_pinv VCTL 0 gate_driver_pinv
+xpinv_drv req_on req_off req_off req_off 0 0 0 g_pinv VCTL 0 gate_driver_pinv
 xpinv pinv_ly VSTO g_pinv switch_pinv
 vpinv_ly pinv_src pinv_ly 0
 vpinv_src pinv_src 0 {vdd + 0.01}
 
 * PBAT AND PINV OFF, LY HELD AT 0 V
 vsto_off VSTO sto_off 0
-xpbat_off_drv req_off req_off req_off 0 0 0 g_pbat_off VCTL 0 battery_driver
+xpbat_off_drv req_off req_off req_off 0 0 0 0 g_pbat_off VCTL 0 battery_driver
 xpbat_off ly_off sto_off g_pbat_off battery_switch
-xpinv_off_drv req_off req_off 0 0 0 g_pinv_off VCTL 0 gate_driver_pinv
+xpinv_off_drv req_off req_off req_off req_off 0 0 0 g_pinv_off VCTL 0 gate_driver_pinv
 xpinv_off ly_off sto_off g_pinv_off switch_pinv
 vly_off ly_off 0 0
 

@@ -10,118 +10,147 @@ C {ipin.sym} 0 40 0 0 {name=p3 lab=SAFE_H}
 C {ipin.sym} 0 60 0 0 {name=p4 lab=NY_G}
 C {ipin.sym} 0 80 0 0 {name=p5 lab=SAY_G}
 C {ipin.sym} 0 100 0 0 {name=p6 lab=SBY_G}
-C {opin.sym} 0 120 0 0 {name=p7 lab=G}
-C {iopin.sym} 0 140 0 0 {name=p8 lab=VCTL}
-C {iopin.sym} 0 160 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 60 0 0 {name=MP_clear0 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 90 0 0 {name=l0_0 lab=clear_s0}
+C {ipin.sym} 0 120 0 0 {name=p7 lab=LY}
+C {opin.sym} 0 140 0 0 {name=p8 lab=G}
+C {iopin.sym} 0 160 0 0 {name=p9 lab=VCTL}
+C {iopin.sym} 0 180 0 0 {name=p10 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN_trip l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l0_0 lab=trip_b}
 C {lab_pin.sym} 180 60 0 0 {name=l0_1 lab=TRIP_H}
-C {lab_pin.sym} 220 30 0 0 {name=l0_2 lab=VCTL}
-C {lab_pin.sym} 220 60 0 0 {name=l0_3 lab=VCTL}
-T {interlock: NMOS switch gates must be below Vtn, series PMOS keep the threshold low} 180 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 60 0 0 {name=MP_clear1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 90 0 0 {name=l1_0 lab=clear_s1}
-C {lab_pin.sym} 440 60 0 0 {name=l1_1 lab=SAFE_H}
-C {lab_pin.sym} 480 30 0 0 {name=l1_2 lab=clear_s0}
+C {lab_pin.sym} 220 90 0 0 {name=l0_2 lab=VSS}
+C {lab_pin.sym} 220 60 0 0 {name=l0_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 60 0 0 {name=MP_trip l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 30 0 0 {name=l1_0 lab=VCTL}
+C {lab_pin.sym} 440 60 0 0 {name=l1_1 lab=TRIP_H}
+C {lab_pin.sym} 480 90 0 0 {name=l1_2 lab=trip_b}
 C {lab_pin.sym} 480 60 0 0 {name=l1_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 60 0 0 {name=MP_clear2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 90 0 0 {name=l2_0 lab=clear_s2}
-C {lab_pin.sym} 700 60 0 0 {name=l2_1 lab=NY_G}
-C {lab_pin.sym} 740 30 0 0 {name=l2_2 lab=clear_s1}
-C {lab_pin.sym} 740 60 0 0 {name=l2_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 60 0 0 {name=MP_clear3 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 90 0 0 {name=l3_0 lab=clear_s3}
-C {lab_pin.sym} 960 60 0 0 {name=l3_1 lab=SAY_G}
-C {lab_pin.sym} 1000 30 0 0 {name=l3_2 lab=clear_s2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 60 0 0 {name=MN_safe l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 30 0 0 {name=l2_0 lab=safe_b}
+C {lab_pin.sym} 700 60 0 0 {name=l2_1 lab=SAFE_H}
+C {lab_pin.sym} 740 90 0 0 {name=l2_2 lab=VSS}
+C {lab_pin.sym} 740 60 0 0 {name=l2_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 60 0 0 {name=MP_safe l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 30 0 0 {name=l3_0 lab=VCTL}
+C {lab_pin.sym} 960 60 0 0 {name=l3_1 lab=SAFE_H}
+C {lab_pin.sym} 1000 90 0 0 {name=l3_2 lab=safe_b}
 C {lab_pin.sym} 1000 60 0 0 {name=l3_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 60 0 0 {name=MP_clear4 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 90 0 0 {name=l4_0 lab=clear}
-C {lab_pin.sym} 1220 60 0 0 {name=l4_1 lab=SBY_G}
-C {lab_pin.sym} 1260 30 0 0 {name=l4_2 lab=clear_s3}
-C {lab_pin.sym} 1260 60 0 0 {name=l4_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 60 0 0 {name=MN_clear0 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l5_0 lab=clear}
-C {lab_pin.sym} 1480 60 0 0 {name=l5_1 lab=TRIP_H}
-C {lab_pin.sym} 1520 90 0 0 {name=l5_2 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 60 0 0 {name=MN_close0 l=0.6u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 30 0 0 {name=l4_0 lab=close_b}
+C {lab_pin.sym} 1220 60 0 0 {name=l4_1 lab=PBAT_H}
+C {lab_pin.sym} 1260 90 0 0 {name=l4_2 lab=close_s0}
+C {lab_pin.sym} 1260 60 0 0 {name=l4_3 lab=VSS}
+T {armed by PBAT_H one clock before the Y switches open} 1220 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 60 0 0 {name=MN_close1 l=0.6u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 0 {name=l5_0 lab=close_s0}
+C {lab_pin.sym} 1480 60 0 0 {name=l5_1 lab=trip_b}
+C {lab_pin.sym} 1520 90 0 0 {name=l5_2 lab=close_s1}
 C {lab_pin.sym} 1520 60 0 0 {name=l5_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MN_clear1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=l6_0 lab=clear}
-C {lab_pin.sym} 180 200 0 0 {name=l6_1 lab=SAFE_H}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MN_close2 l=0.6u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l6_0 lab=close_s1}
+C {lab_pin.sym} 180 200 0 0 {name=l6_1 lab=safe_b}
 C {lab_pin.sym} 220 230 0 0 {name=l6_2 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l6_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=MN_clear2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 170 0 0 {name=l7_0 lab=clear}
-C {lab_pin.sym} 440 200 0 0 {name=l7_1 lab=NY_G}
-C {lab_pin.sym} 480 230 0 0 {name=l7_2 lab=VSS}
-C {lab_pin.sym} 480 200 0 0 {name=l7_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN_clear3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=l8_0 lab=clear}
-C {lab_pin.sym} 700 200 0 0 {name=l8_1 lab=SAY_G}
-C {lab_pin.sym} 740 230 0 0 {name=l8_2 lab=VSS}
-C {lab_pin.sym} 740 200 0 0 {name=l8_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 200 0 0 {name=MN_clear4 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l9_0 lab=clear}
-C {lab_pin.sym} 960 200 0 0 {name=l9_1 lab=SBY_G}
-C {lab_pin.sym} 1000 230 0 0 {name=l9_2 lab=VSS}
-C {lab_pin.sym} 1000 200 0 0 {name=l9_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 200 0 0 {name=MN_close0 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 170 0 0 {name=l10_0 lab=close_s0}
-C {lab_pin.sym} 1220 200 0 0 {name=l10_1 lab=clear}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 200 0 0 {name=MP_close0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 170 0 0 {name=l7_0 lab=VCTL}
+C {lab_pin.sym} 440 200 0 0 {name=l7_1 lab=PBAT_H}
+C {lab_pin.sym} 480 230 0 0 {name=l7_2 lab=close_b}
+C {lab_pin.sym} 480 200 0 0 {name=l7_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MP_close1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 170 0 0 {name=l8_0 lab=VCTL}
+C {lab_pin.sym} 700 200 0 0 {name=l8_1 lab=trip_b}
+C {lab_pin.sym} 740 230 0 0 {name=l8_2 lab=close_b}
+C {lab_pin.sym} 740 200 0 0 {name=l8_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 200 0 0 {name=MP_close2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l9_0 lab=VCTL}
+C {lab_pin.sym} 960 200 0 0 {name=l9_1 lab=safe_b}
+C {lab_pin.sym} 1000 230 0 0 {name=l9_2 lab=close_b}
+C {lab_pin.sym} 1000 200 0 0 {name=l9_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 200 0 0 {name=MN_1 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 170 0 0 {name=l10_0 lab=n1}
+C {lab_pin.sym} 1220 200 0 0 {name=l10_1 lab=close_b}
 C {lab_pin.sym} 1260 230 0 0 {name=l10_2 lab=VSS}
 C {lab_pin.sym} 1260 200 0 0 {name=l10_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MN_close1 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l11_0 lab=close_b}
-C {lab_pin.sym} 1480 200 0 0 {name=l11_1 lab=PBAT_H}
-C {lab_pin.sym} 1520 230 0 0 {name=l11_2 lab=close_s0}
-C {lab_pin.sym} 1520 200 0 0 {name=l11_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 340 0 0 {name=MP_close0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l12_0 lab=close_b}
-C {lab_pin.sym} 180 340 0 0 {name=l12_1 lab=PBAT_H}
-C {lab_pin.sym} 220 310 0 0 {name=l12_2 lab=VCTL}
-C {lab_pin.sym} 220 340 0 0 {name=l12_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 340 0 0 {name=MP_close1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 370 0 0 {name=l13_0 lab=close_b}
-C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=clear}
-C {lab_pin.sym} 480 310 0 0 {name=l13_2 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MP_1 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=l11_0 lab=VCTL}
+C {lab_pin.sym} 1480 200 0 0 {name=l11_1 lab=close_b}
+C {lab_pin.sym} 1520 230 0 0 {name=l11_2 lab=n1}
+C {lab_pin.sym} 1520 200 0 0 {name=l11_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 340 0 0 {name=MN_2 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 310 0 0 {name=l12_0 lab=n2}
+C {lab_pin.sym} 180 340 0 0 {name=l12_1 lab=n1}
+C {lab_pin.sym} 220 370 0 0 {name=l12_2 lab=VSS}
+C {lab_pin.sym} 220 340 0 0 {name=l12_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 340 0 0 {name=MP_2 l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 310 0 0 {name=l13_0 lab=VCTL}
+C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=n1}
+C {lab_pin.sym} 480 370 0 0 {name=l13_2 lab=n2}
 C {lab_pin.sym} 480 340 0 0 {name=l13_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 0 {name=MN_1 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 310 0 0 {name=l14_0 lab=n1}
-C {lab_pin.sym} 700 340 0 0 {name=l14_1 lab=close_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 0 {name=MN_3 l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 310 0 0 {name=l14_0 lab=n3}
+C {lab_pin.sym} 700 340 0 0 {name=l14_1 lab=n2}
 C {lab_pin.sym} 740 370 0 0 {name=l14_2 lab=VSS}
 C {lab_pin.sym} 740 340 0 0 {name=l14_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 340 0 0 {name=MP_1 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l15_0 lab=n1}
-C {lab_pin.sym} 960 340 0 0 {name=l15_1 lab=close_b}
-C {lab_pin.sym} 1000 310 0 0 {name=l15_2 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 340 0 0 {name=MP_3 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 310 0 0 {name=l15_0 lab=VCTL}
+C {lab_pin.sym} 960 340 0 0 {name=l15_1 lab=n2}
+C {lab_pin.sym} 1000 370 0 0 {name=l15_2 lab=n3}
 C {lab_pin.sym} 1000 340 0 0 {name=l15_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=MN_2 l=0.6u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 310 0 0 {name=l16_0 lab=n2}
-C {lab_pin.sym} 1220 340 0 0 {name=l16_1 lab=n1}
-C {lab_pin.sym} 1260 370 0 0 {name=l16_2 lab=VSS}
-C {lab_pin.sym} 1260 340 0 0 {name=l16_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 340 0 0 {name=MP_2 l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l17_0 lab=n2}
-C {lab_pin.sym} 1480 340 0 0 {name=l17_1 lab=n1}
-C {lab_pin.sym} 1520 310 0 0 {name=l17_2 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 340 0 0 {name=MP_yoff0 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 310 0 0 {name=l16_0 lab=VCTL}
+C {lab_pin.sym} 1220 340 0 0 {name=l16_1 lab=NY_G}
+C {lab_pin.sym} 1260 370 0 0 {name=l16_2 lab=yoff_s0}
+C {lab_pin.sym} 1260 340 0 0 {name=l16_3 lab=VCTL}
+T {Y gates below Vtn: series PMOS keep the threshold low} 1220 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 340 0 0 {name=MP_yoff1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 310 0 0 {name=l17_0 lab=yoff_s0}
+C {lab_pin.sym} 1480 340 0 0 {name=l17_1 lab=SAY_G}
+C {lab_pin.sym} 1520 370 0 0 {name=l17_2 lab=yoff_s1}
 C {lab_pin.sym} 1520 340 0 0 {name=l17_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN_3 l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l18_0 lab=n3}
-C {lab_pin.sym} 180 480 0 0 {name=l18_1 lab=n2}
-C {lab_pin.sym} 220 510 0 0 {name=l18_2 lab=VSS}
-C {lab_pin.sym} 220 480 0 0 {name=l18_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 480 0 0 {name=MP_3 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 510 0 0 {name=l19_0 lab=n3}
-C {lab_pin.sym} 440 480 0 0 {name=l19_1 lab=n2}
-C {lab_pin.sym} 480 450 0 0 {name=l19_2 lab=VCTL}
-C {lab_pin.sym} 480 480 0 0 {name=l19_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MN_4 l=0.6u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 450 0 0 {name=l20_0 lab=G}
-C {lab_pin.sym} 700 480 0 0 {name=l20_1 lab=n3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 480 0 0 {name=MP_yoff2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 0 {name=l18_0 lab=yoff_s1}
+C {lab_pin.sym} 180 480 0 0 {name=l18_1 lab=SBY_G}
+C {lab_pin.sym} 220 510 0 0 {name=l18_2 lab=y_off}
+C {lab_pin.sym} 220 480 0 0 {name=l18_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 480 0 0 {name=MN_yoff0 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 450 0 0 {name=l19_0 lab=y_off}
+C {lab_pin.sym} 440 480 0 0 {name=l19_1 lab=NY_G}
+C {lab_pin.sym} 480 510 0 0 {name=l19_2 lab=VSS}
+C {lab_pin.sym} 480 480 0 0 {name=l19_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MN_yoff1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 450 0 0 {name=l20_0 lab=y_off}
+C {lab_pin.sym} 700 480 0 0 {name=l20_1 lab=SAY_G}
 C {lab_pin.sym} 740 510 0 0 {name=l20_2 lab=VSS}
 C {lab_pin.sym} 740 480 0 0 {name=l20_3 lab=VSS}
-T {strong pull-up opens PBAT fast on TRIP_H} 700 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 480 0 0 {name=MP_4 l=0.5u w=350u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 510 0 0 {name=l21_0 lab=G}
-C {lab_pin.sym} 960 480 0 0 {name=l21_1 lab=n3}
-C {lab_pin.sym} 1000 450 0 0 {name=l21_2 lab=VCTL}
-C {lab_pin.sym} 1000 480 0 0 {name=l21_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 480 0 0 {name=MN_yoff2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 450 0 0 {name=l21_0 lab=y_off}
+C {lab_pin.sym} 960 480 0 0 {name=l21_1 lab=SBY_G}
+C {lab_pin.sym} 1000 510 0 0 {name=l21_2 lab=VSS}
+C {lab_pin.sym} 1000 480 0 0 {name=l21_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 480 0 0 {name=MP_4 l=0.5u w=350u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 450 0 0 {name=l22_0 lab=VCTL}
+C {lab_pin.sym} 1220 480 0 0 {name=l22_1 lab=n3}
+C {lab_pin.sym} 1260 510 0 0 {name=l22_2 lab=G}
+C {lab_pin.sym} 1260 480 0 0 {name=l22_3 lab=VCTL}
+T {strong pull-up opens PBAT fast on TRIP_H} 1220 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 480 0 0 {name=MN_4 l=0.6u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 450 0 0 {name=l23_0 lab=G}
+C {lab_pin.sym} 1480 480 0 0 {name=l23_1 lab=n3}
+C {lab_pin.sym} 1520 510 0 0 {name=l23_2 lab=pull_s}
+C {lab_pin.sym} 1520 480 0 0 {name=l23_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 620 0 0 {name=MN_ly l=0.6u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 590 0 0 {name=l24_0 lab=pull_s}
+C {lab_pin.sym} 180 620 0 0 {name=l24_1 lab=LY}
+C {lab_pin.sym} 220 650 0 0 {name=l24_2 lab=VSS}
+C {lab_pin.sym} 220 620 0 0 {name=l24_3 lab=VSS}
+T {LY gates the pull-down, so PBAT closes once LY has swung up} 180 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 620 0 0 {name=MN_4w l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 590 0 0 {name=l25_0 lab=G}
+C {lab_pin.sym} 440 620 0 0 {name=l25_1 lab=n3}
+C {lab_pin.sym} 480 650 0 0 {name=l25_2 lab=weak_s}
+C {lab_pin.sym} 480 620 0 0 {name=l25_3 lab=VSS}
+T {weak path closes PBAT in tens of ns if LY cannot swing} 440 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 620 0 0 {name=MN_yoffw l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 590 0 0 {name=l26_0 lab=weak_s}
+C {lab_pin.sym} 700 620 0 0 {name=l26_1 lab=y_off}
+C {lab_pin.sym} 740 650 0 0 {name=l26_2 lab=VSS}
+C {lab_pin.sym} 740 620 0 0 {name=l26_3 lab=VSS}

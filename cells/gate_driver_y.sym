@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 90 60 90 {}
-L 4 -60 -10 -60 90 {}
-L 4 60 -10 60 90 {}
-T {@symname} 0 95 0 0 0.25 0.25 {hcenter=true}
+L 4 -60 100 60 100 {}
+L 4 -60 -10 -60 100 {}
+L 4 60 -10 60 100 {}
+T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}
 B 5 -82.5 7.5 -77.5 12.5 {name=REQ_H dir=in sim_pinnumber=1}
 L 4 -80 10 -60 10 {}
@@ -25,12 +25,15 @@ T {PBAT_G} -55 44 0 0 0.18 0.18 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=PINV_G dir=in sim_pinnumber=4}
 L 4 -80 70 -60 70 {}
 T {PINV_G} -55 64 0 0 0.18 0.18 {}
-B 5 77.5 7.5 82.5 12.5 {name=G dir=out sim_pinnumber=5}
+B 5 -82.5 87.5 -77.5 92.5 {name=LY dir=in sim_pinnumber=5}
+L 4 -80 90 -60 90 {}
+T {LY} -55 84 0 0 0.18 0.18 {}
+B 5 77.5 7.5 82.5 12.5 {name=G dir=out sim_pinnumber=6}
 L 4 60 10 80 10 {}
 T {G} 55 4 0 1 0.18 0.18 {}
-B 5 77.5 27.5 82.5 32.5 {name=VCTL dir=inout sim_pinnumber=6}
+B 5 77.5 27.5 82.5 32.5 {name=VCTL dir=inout sim_pinnumber=7}
 L 4 60 30 80 30 {}
 T {VCTL} 55 24 0 1 0.18 0.18 {}
-B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout sim_pinnumber=7}
+B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout sim_pinnumber=8}
 L 4 60 50 80 50 {}
 T {VSS} 55 44 0 1 0.18 0.18 {}

@@ -41,6 +41,7 @@ module sequencer (
   logic       paired;                           // a peak has been drained since reset
   logic       swappable;                        // a falling flag may still swap the holds
   logic       to_hold_n;                        // swap or dump on its way to HOLD_N
+  logic       investing;                        // INVEST, counted from the synchronised trip
   logic [5:0] count;
 
   // RESET AND SYNCHRONIZERS
@@ -62,8 +63,8 @@ module sequencer (
   // PHASE DECODES
   logic waiting, settled, swap, skip, holding, swapping, draining, counting;
   logic last, before_last, five_or_less;
-  logic check_end, drain_end, opening, clamp_p, invest_end, dump_make, dump_overlap, dump_end;
-  logic dump_break;
+  logic check_end, drain_end, entering, opening, handing, clamp_p, invest_end, invest_make;
+  logic dump_make, dump_overlap, dump_end, dump_break;
   logic invest_zero;
 
   assign last         = (count == 6'd1);
@@ -79,9 +80,12 @@ module sequencer (
   assign draining    = ~nx & (sax | sbx & ~to_hold_n);
   assign check_end   = chg_en & last;
   assign drain_end   = zcs_en & ~nx & last;
-  assign opening     = zcs_en & ~ny & done_s;
+  assign entering    = zcs_en & nx & ~done_s;
+  assign opening     = zcs_en & ~ny & ~investing & done_s;
+  assign handing     = sax & ~invest_zero;
   assign clamp_p     = sax & ny & ~say & ~sby;
-  assign invest_end  = pinv & last;
+  assign invest_end  = investing & last;
+  assign invest_make = investing & before_last;
   assign dump_make   = to_hold_n & sax & ~sbx;
   assign dump_overlap = to_hold_n & sax & sbx;
   assign dump_end    = to_hold_n & ~sax & last;
@@ -95,11 +99,12 @@ module sequencer (
   logic       load;
   logic [5:0] load_value;
 
-  assign counting = holding & ~waiting | ~nx & (sax | sbx) | pinv;
+  assign counting = holding & ~waiting | ~nx & (sax | sbx) | investing;
   assign load     = ~counting | check_end & skip;
 
   always_comb begin
-    if (~nx & ~to_hold_n | dump_overlap)       load_value = quarter;
+    if (~nx & ~to_hold_n)                       load_value = quarter;
+    else if (dump_overlap)                      load_value = (quarter > 6'd3) ? quarter - 6'd2 : 6'd1;
     else if (~ny)                               load_value = {2'b00, (invest > INVEST_MAX) ? INVEST_MAX : invest};
     else if (waiting & peak_s)                  load_value = CHECK_LOAD;
     else                                        load_value = SETTLE_LOAD;
@@ -116,6 +121,7 @@ module sequencer (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       {sax, sbx, say, sby, nx, ny, pinv} <= 7'b0001110;
+      investing                          <= 1'b0;
       {det_run, chg_en, zcs_en}          <= 3'b000;
       to_hold_n                          <= 1'b0;
       paired                             <= 1'b0;
@@ -123,17 +129,18 @@ module sequencer (
       full                               <= 1'b0;
       count                              <= RESET_LOAD;
     end else begin
-      sax       <= sby & ~nx | sax & ~say | dump_make;
+      sax       <= sby & ~nx | sax & (~say | investing) | dump_make;
       sbx       <= say & ~nx & ~to_hold_n | dump_make | sbx & ~sby & ~dump_end;
-      say       <= say & ~(zcs_en & nx) & ~swap | clamp_p & invest_zero | invest_end
+      say       <= say & ~entering & ~swap | clamp_p | invest_make | invest_end
                  | to_hold_n & ~say;
-      sby       <= sby & ~(zcs_en & nx) & ~swap | sbx & opening | swapping & ~to_hold_n;
+      sby       <= sby & ~entering & ~swap | sbx & opening | swapping & ~to_hold_n;
       nx        <= nx & ~(check_end & ~skip) & ~dump_overlap | drain_end | dump_break;
-      ny        <= ny & ~(zcs_en & nx) & ~(clamp_p & ~invest_zero) | opening | invest_end;
-      pinv      <= ~ny & ~zcs_en & ~invest_end;
+      ny        <= ny & ~entering | opening & ~handing | invest_make | invest_end;
+      pinv      <= (entering & ~ny | opening) & handing | pinv & ~invest_end;
+      investing <= opening & handing | investing & ~invest_end;
       det_run   <= settled | chg_en & ~last | waiting & ~swap;
       chg_en    <= waiting & peak_s | chg_en & ~last;
-      zcs_en    <= zcs_en & (ny | ~done_s) | draining & five_or_less;
+      zcs_en    <= zcs_en & ~((ny | investing) & done_s) | draining & five_or_less;
       to_hold_n <= swap & sby | invest_end | to_hold_n & (sax | sbx);
       paired    <= paired | ~nx;
       swappable <= ~paired & (settled & ~falling_s | swappable & det_run);
@@ -142,10 +149,11 @@ module sequencer (
     end
 
   // COMBINED OUTPUTS
-  // PBAT drops as soon as done_s rises, one clock ahead of the open phase.
-  // The detector flags request the clock only out of reset, and FALLING only
-  // while it can still swap the holds.
-  assign pbat    = zcs_en & ~ny & ~done_s;
+  // PBAT is requested one clock before the Y switches open, so its driver is
+  // armed and closes it as soon as LY has swung; it drops as soon as done_s
+  // rises. The detector flags request the clock only out of reset, and
+  // FALLING only while it can still swap the holds.
+  assign pbat    = entering;
   assign zcs_az  = zcs_en & ~nx;
   assign clk_req = reset_n & (~det_run | chg_en | peak | falling & swappable);
 

@@ -3,19 +3,22 @@
 
 * DRIVERS
 * SAX, SBX and NX close under SAFE once PBAT and PINV are open. SAY, SBY and NY
-* also wait for them in normal operation, which makes the gap into DUMP.
+* also wait for them in normal operation. SAY and SBY close at full strength only
+* once LY has swung down, which ends the gap into DUMP. NY clamps LY on TRIP_H
+* unless PINV takes LY over.
 xsax_drv SAX_H SAFE_H PBAT_G PINV_G sax_g VCTL VSS gate_driver_x
 xsbx_ndrv SBX_H SAFE_H PBAT_G PINV_G sbx_gn VCTL VSS gate_driver_x
 xsbx_pdrv SBX_H SAFE_H sbx_gp VCTL VSS gate_driver_p
 xnx_drv NX_H SAFE_H PBAT_G PINV_G nx_g VCTL VSS gate_driver_x
-xsay_drv SAY_H SAFE_H PBAT_G PINV_G say_g VCTL VSS gate_driver_y
-xsby_drv SBY_H SAFE_H PBAT_G PINV_G sby_g VCTL VSS gate_driver_y
-xny_drv NY_H SAFE_H PBAT_G PINV_G ny_g VCTL VSS gate_driver_y
+xsay_drv SAY_H SAFE_H PBAT_G PINV_G LY say_g VCTL VSS gate_driver_y
+xsby_drv SBY_H SAFE_H PBAT_G PINV_G LY sby_g VCTL VSS gate_driver_y
+xny_drv NY_H SAFE_H TRIP_H PINV_H PBAT_G PINV_G ny_g VCTL VSS gate_driver_ny
 
-* PBAT and PINV close only with NY, SAY and SBY gates low, which makes the gap
-* into each delivery. TRIP_H opens PBAT without the clock.
-xpbat_drv PBAT_H TRIP_H SAFE_H ny_g say_g sby_g PBAT_G VCTL VSS battery_driver
-xpinv_drv PINV_H SAFE_H ny_g say_g sby_g PINV_G VCTL VSS gate_driver_pinv
+* PBAT closes at full strength only once LY has swung up, which ends the gap
+* into each delivery, and otherwise slowly once NY, SAY and SBY gates are low.
+* TRIP_H opens PBAT without the clock and hands LY to PINV when it is armed.
+xpbat_drv PBAT_H TRIP_H SAFE_H ny_g say_g sby_g LY PBAT_G VCTL VSS battery_driver
+xpinv_drv PINV_H TRIP_H PBAT_H SAFE_H ny_g say_g sby_g PINV_G VCTL VSS gate_driver_pinv
 
 * SWITCHES
 xsax PA LX sax_g VSS switch_sax

@@ -9,19 +9,21 @@ module sequencer_tb;
   localparam logic [7:0] SWAP       = 8'b00001100;
   localparam logic [7:0] BREAK_P    = 8'b00010100;
   localparam logic [7:0] DRAIN_P    = 8'b10010100;
-  localparam logic [7:0] MAKE_P     = 8'b10011100;
+  localparam logic [7:0] MAKE_P     = 8'b10011110;
   localparam logic [7:0] DELIVER_P  = 8'b10001010;
+  localparam logic [7:0] ARMED_P    = 8'b10001011;
   localparam logic [7:0] OPEN_P     = 8'b10001000;
   localparam logic [7:0] CLAMP_P    = 8'b10001100;
   localparam logic [7:0] TO_HOLD_N  = 8'b10101100;
   localparam logic [7:0] INVEST     = 8'b10001001;
+  localparam logic [7:0] INVEST_MAKE = 8'b10101101;
   localparam logic [7:0] DUMP_MAKE  = 8'b10101100;
   localparam logic [7:0] DUMP_JOIN  = 8'b11101100;
   localparam logic [7:0] DUMP       = 8'b01100100;
   localparam logic [7:0] DUMP_BREAK = 8'b00100100;
   localparam logic [7:0] BREAK_N    = 8'b00100100;
   localparam logic [7:0] DRAIN_N    = 8'b01100100;
-  localparam logic [7:0] MAKE_N     = 8'b01101100;
+  localparam logic [7:0] MAKE_N     = 8'b01101110;
   localparam logic [7:0] DELIVER_N  = 8'b01001010;
   localparam logic [7:0] OPEN_N     = 8'b01001000;
   localparam logic [7:0] CLAMP_N    = 8'b01011100;
@@ -121,8 +123,12 @@ module sequencer_tb;
       last_switches = switches;
 
       // invariants
-      if ((pbat | pinv) & (ny | say | sby)) fail("storage switch with a ground switch");
-      if (pbat & pinv) fail("pbat with pinv");
+      // The storage-domain drivers hold PBAT and PINV open until the Y switches are off,
+      // so a request may overlap for the one clock that arms them.
+      if ((pbat | pinv) & (ny | say | sby) &
+          !(switches == MAKE_P || switches == MAKE_N || switches == INVEST_MAKE))
+        fail("storage switch with a ground switch");
+      if (pbat & pinv & !(switches == ARMED_P)) fail("pbat with pinv");
       if (sax & sbx & !(switches == DUMP_JOIN)) fail("sax with sbx outside the dump join");
       if (pbat & !zcs_en) fail("pbat without zcs_en");
       if (det_run & (sax | sbx)) fail("det_run outside a hold");
@@ -220,18 +226,19 @@ module sequencer_tb;
     expect_set(BREAK_P, 1);
     expect_set(DRAIN_P, quarter);
     expect_set(MAKE_P, 1);
-    expect_set(DELIVER_P, ANY);
-    expect_set(OPEN_P, 1);
     if (invest_clocks == 0) begin
+      expect_set(DELIVER_P, ANY);
+      expect_set(OPEN_P, 1);
       expect_set(CLAMP_P, 1);
       expect_set(TO_HOLD_N, 1);
     end else begin
-      expect_set(CLAMP_P, 1);
-      expect_set(OPEN_P, 1);
+      expect_set(DELIVER_P, 1);
+      expect_set(ARMED_P, ANY);
       expect_set(INVEST, invest_clocks);
+      expect_set(INVEST_MAKE, 1);
       expect_set(DUMP_MAKE, 1);
       expect_set(DUMP_JOIN, 1);
-      expect_set(DUMP, quarter);
+      expect_set(DUMP, quarter - 2);
       expect_set(DUMP_BREAK, 1);
     end
     expect_now(HOLD_N, "after DRAIN_P");
