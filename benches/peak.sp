@@ -15,23 +15,25 @@ peak: detector firing against the true peak after real drain and dump edges
 .param tp1=1.75m tp2=3.5m
 
 * first drain, investment and dump
-.param a1={tp1+clock} b1={a1+quarter*clock} d1={b1+clock} e1={d1+tdel1} f1={e1+clock}
-.param g1={f1+clock} h1={g1+clock} i1={h1+invest*clock} j1={i1+clock} k1={j1+quarter*clock}
-.param l1={k1+clock}
+* PBAT is requested with NX, a clock before SBY and NY open. PINV is requested a clock
+* into the delivery and takes LY over when PBAT's request falls, standing in for the
+* sensor's trip. INVEST counts from the synchronised trip, two clocks later.
+.param a1={tp1+clock} b1={a1+quarter*clock} d1={b1+clock} arm1={d1+clock} e1={d1+tdel1}
+.param h1={e1+2*clock} m1={h1+(invest-1)*clock} i1={h1+invest*clock} c1={i1+clock}
+.param j1={c1+clock} k1={j1+(quarter-2)*clock} l1={k1+clock}
 .param release0=100u release1={l1+settle*clock}
 .csparam tpeak1={tp1} tpeak2={tp2}
 .csparam trelease1={release0} trelease2={release1}
 
 vsax sax_src 0 pwl(0 0 {a1} 0 {a1+edge} {vh} {j1} {vh} {j1+edge} 0)
-vsbx sbx_src 0 pwl(0 0 {i1} 0 {i1+edge} {vh} {k1} {vh} {k1+edge} 0)
-vsay say_src 0 pwl(0 0 {i1} 0 {i1+edge} {vh})
+vsbx sbx_src 0 pwl(0 0 {c1} 0 {c1+edge} {vh} {k1} {vh} {k1+edge} 0)
+vsay say_src 0 pwl(0 0 {m1} 0 {m1+edge} {vh})
 vsby sby_src 0 pwl(0 {vh} {d1} {vh} {d1+edge} 0)
 vnx nx_src 0 pwl(0 {vh} {tp1} {vh} {tp1+edge} 0 {b1} 0 {b1+edge} {vh} {j1} {vh} {j1+edge} 0
 + {l1} 0 {l1+edge} {vh})
-vny ny_src 0 pwl(0 {vh} {d1} {vh} {d1+edge} 0 {f1} 0 {f1+edge} {vh} {g1} {vh} {g1+edge} 0
-+ {i1} 0 {i1+edge} {vh})
-vpbat pbat_src 0 pwl(0 0 {d1} 0 {d1+edge} {vh} {e1} {vh} {e1+edge} 0)
-vpinv pinv_src 0 pwl(0 0 {h1} 0 {h1+edge} {vh} {i1} {vh} {i1+edge} 0)
+vny ny_src 0 pwl(0 {vh} {d1} {vh} {d1+edge} 0 {m1} 0 {m1+edge} {vh})
+vpbat pbat_src 0 pwl(0 0 {b1} 0 {b1+edge} {vh} {e1} {vh} {e1+edge} 0)
+vpinv pinv_src 0 pwl(0 0 {arm1} 0 {arm1+edge} {vh} {i1} {vh} {i1+edge} 0)
 vrun run_src 0 pwl(0 0 {release0} 0 {release0+edge} {vh} {tp1} {vh} {tp1+edge} 0
 + {release1} 0 {release1+edge} {vh})
 ven en_src 0 pwl(0 0 15u 0 {15u+edge} {vh})
