@@ -7,9 +7,9 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer harvest test clean
+.PHONY: all netlists sequencer views harvest test clean
 
-all: netlists sequencer build/sequencer_gl
+all: netlists sequencer build/sequencer_gl build/sequencer_xspice.sp
 
 netlists: $(NETLISTS)
 
@@ -26,8 +26,13 @@ build/sequencer.spice build/sequencer_gl.v &: rtl/sequencer.sv rtl/synth.ys
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer.synth.log -s rtl/synth.ys
 
+# XSPICE VIEW
+# The whole-macro benches run the gate-level netlist as XSPICE primitives.
+build/sequencer_xspice.sp: build/sequencer_gl.v rtl/xspice_view.py
+	python3 rtl/xspice_view.py build/sequencer_gl.v $@
+
 # ICARUS VIEW
-# d_cosim loads this image in the whole-macro benches.
+# d_cosim loads this image in the netlist bench and in the comparison of the two views.
 build/sg13g2_stdcell_models.v: rtl/cell_models.py $(STDCELL_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p build
 	python3 rtl/cell_models.py $(STDCELL_VERILOG)/sg13g2_stdcell.v $@
@@ -35,6 +40,9 @@ build/sg13g2_stdcell_models.v: rtl/cell_models.py $(STDCELL_VERILOG)/sg13g2_stdc
 build/sequencer_gl: build/sequencer_gl.v build/sg13g2_stdcell_models.v rtl/timescale.v
 	iverilog -g2012 -s sequencer -o $@ rtl/timescale.v build/sequencer_gl.v \
 	  build/sg13g2_stdcell_models.v $(STDCELL_VERILOG)/sg13g2_udp.v
+
+views: all
+	signoff sim signoff/interface.toml sequencer_views --corner tt
 
 harvest: all
 	signoff sim signoff/harvester.toml harvest --corner tt

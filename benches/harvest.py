@@ -1,10 +1,10 @@
 """Harvest bench: two periods of the whole macro and the sequencer's energy on transistors.
 
-The whole-macro runs take the sequencer's gate-level netlist in Icarus, which
-draws nothing from the core supply, so the sequencer's own energy is taken
-from its transistor netlist at the same corner (energy a clock while counting
-and static current with the clock stopped) and scaled by the clocks counted and
-the length of each window.
+The whole-macro runs take the sequencer's gate-level netlist as XSPICE
+primitives, which draw nothing from the core supply, so the sequencer's own
+energy is taken from its transistor netlist at the same corner (energy a clock
+while counting and static current with the clock stopped) and scaled by the
+clocks counted and the length of each window.
 """
 import os
 

@@ -34,7 +34,7 @@ At tt the INVEST 0 period finished on the tighter tolerances after the 2 us and 
 
 In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.1 us at ss_cold, 89.4 us at ss_hot and 49.3 us at ff_hot, the two phases within 0.3 us of each other, and the first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage (worse phase; harvester/startup, schematic). The monitor reads the reference's bias current through a 1 us low-pass, with its drain on a quiet bench source: read across the storage node without a filter, meter rounding while the clock ran and nanosecond kicks at switch edges had counted as unsettled (the design note on reference settling and meter noise).
 
-The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the Icarus view) and the sequencer's own energy from its transistor netlist.
+The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist.
 
 ### Blocks
 
@@ -62,6 +62,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | halt | 33 s | | control configuration |
 | delivery | 39 s | | interface configuration (tt) |
 | sensor_idle | 2.5 s | | interface configuration |
+| sequencer_views | 64 s | | interface configuration (tt) |
 | sequencer_netlist | about 23 min | 5 min limit | times out in CI, see signoff/pending |
 | switch, drain, supervisor | 6, 82, 7 s | | power configuration, from the first cut |
 | vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
@@ -72,9 +73,9 @@ CI runs the harvester configuration on a third of the cores, because each whole-
 
 The harvest and startup benches are command benches (benches/harvest.py and benches/startup.py). Each writes its decks into the run folder that signoff gives it, each deck starting with the corner's header and the leaf cells ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and runs them side by side in ngspice, one thread each.
 
-- The whole macro runs on transistors, except the sequencer, whose synthesized gate-level netlist (the one the flow places) runs in Icarus through d_cosim. Bridges at half the core supply carry its inputs, and each output reaches its level shifter through one kit buffer on transistors (benches/sequencer_icarus.sp).
+- The whole macro runs on transistors, except the sequencer, whose synthesized gate-level netlist (the one the flow places) runs as XSPICE digital primitives, one to four for each kit cell (rtl/xspice_view.py writes build/sequencer_xspice.sp). Bridges at half the core supply carry its inputs, and each output reaches its level shifter through one kit buffer on transistors. An earlier view ran the same netlist in Icarus through d_cosim (benches/sequencer_icarus.sp), which cannot take back a time step that ngspice rejects. The netlist bench still compares the Icarus view with the transistor netlist, and the sequencer_views bench compares the two views (`make views`).
 - The harvest bench runs one period with INVEST 0 and one with INVEST 12. Each starts from zero with the supplies ramping, and its window opens 20 us ahead of the first positive-peak drain and lasts 3.5 ms. The run stops at the end of the window. Energy into storage and the control draw are read across 1 mohm ammeters in the storage and control lines.
-- The sequencer in Icarus draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
+- The sequencer's logic view draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
 - A whole-macro run that stops on a small timestep is repeated with the step capped at 1 us in place of 2 us, then with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and last with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
 
 ## Getting started
@@ -82,7 +83,8 @@ The harvest and startup benches are command benches (benches/harvest.py and benc
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library (ivlng), xschem, Yosys, Icarus Verilog, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ```
-make harvest     # builds the netlists and the Icarus image, and runs the harvest bench at tt
+make harvest     # builds the netlists and both logic views, and runs the harvest bench at tt
+make views       # compares the XSPICE and Icarus views of the sequencer at tt
 make test        # builds and runs the tests
 ```
 
@@ -110,7 +112,7 @@ CI runs `bash .ci/run`, which builds everything, runs `make test`, runs `signoff
 | --- | --- |
 | cells/ | xschem leaf cells |
 | spice/ | power_stage, controller and harvester, hand-written SPICE above the leaf cells |
-| rtl/ | phase sequencer, its synthesis script and the cell-model copier for the Icarus view |
+| rtl/ | phase sequencer, its synthesis script, the XSPICE view writer and the cell-model copier for the Icarus view |
 | benches/ | ngspice testbenches and the command benches that run the whole macro |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest tests |
