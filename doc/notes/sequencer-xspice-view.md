@@ -30,3 +30,25 @@ The sequence covers the reset count, a swap on a falling flag, five drains at QU
 | tt | 74,550 | 647 | 5 | 1 | 6 | 0 | 0 | 64 s |
 
 In a check run with the inverted input of one nor2b moved to its other input inside the XSPICE view, the count read 13,365.
+
+## Whole-macro run
+
+We ran `signoff sim signoff/harvester.toml harvest --corner tt` with the XSPICE view. Every run finished on its first attempt, and no log holds a time reversal. The figures match the last tt figures with the Icarus view (33.0 nJ invested, 17.0 nJ plain).
+
+| figure | XSPICE view |
+| --- | --- |
+| net_invest_nj | 32.996 |
+| net_plain_nj | 17.027 |
+| invest_gain | 1.938 |
+| pad_low_v | -0.442 |
+| zcs_residual_pct | 3.42 |
+| cpu_s (three runs) | 1,951 |
+
+For the time points, we ran the INVEST 12 period deck of that run by hand twice, side by side, once with each view.
+
+| view | time points | rejected | Newton iterations | CPU | esto_nj | ectl_nj | zcs_worst_pct | precharge_v |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| XSPICE | 39,018 | 7,610 | 124,140 | 920 s | 35.122 | 1.783 | 3.42 | 1.253 |
+| Icarus | 38,811 | 7,558 | 123,341 | 939 s | 35.130 | 1.783 | 3.21 | 1.253 |
+
+The XSPICE view takes 0.5% more time points and about the same CPU time. Every energy agrees within 0.03%, and the worst zero-current residual moves by 0.2 points.
