@@ -44,7 +44,7 @@ let points = length(time)
 let high = v(CLK) gt half
 let inside = (time gt tstart) and (time le tstop)
 let rising = (high[1,points - 1] gt high[0,points - 2]) and inside[1,points - 1]
-let clocks = mean(rising)*(points - 1)
+let clocks = floor(mean(rising)*(points - 1) + 0.5)
 
 * PADS AGAINST THE RAILS
 let pad_low_v = 10
@@ -63,13 +63,15 @@ foreach pad PA PB LX LY
 end
 
 * BATTERY SWITCH OPENINGS
+* Counts are rounded, because a mean times the point count can fall just short of
+* a whole number and end the loop one opening early.
 * Each opening is held against the largest inductor current in the 5 us before it,
 * which is that delivery's drain peak. The current is read at the crossing itself,
 * because a time passed through a variable comes back on a 10 ns grain.
 meas tran vsettled find v(VCTL) at=$&tstart
 let vgate = vsettled/2
 let shut = v(xdut.pbat_g) gt vgate
-let openings = mean((shut[1,points - 1] gt shut[0,points - 2]) and inside[1,points - 1])*(points - 1)
+let openings = floor(mean((shut[1,points - 1] gt shut[0,points - 2]) and inside[1,points - 1])*(points - 1) + 0.5)
 let zcs_worst_pct = 0
 let k = 1
 while k le openings
