@@ -38,43 +38,12 @@ C {lab_pin.sym} 1000 90 0 0 {name=l3_0 lab=vdd_ok}
 C {lab_pin.sym} 960 60 0 0 {name=l3_1 lab=vdd_low}
 C {lab_pin.sym} 1000 30 0 0 {name=l3_2 lab=VCTL}
 C {lab_pin.sym} 1000 60 0 0 {name=l3_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 60 0 0 {name=MN_open0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 30 0 0 {name=l4_0 lab=open_s0}
-C {lab_pin.sym} 1220 60 0 0 {name=l4_1 lab=PINV_G}
-C {lab_pin.sym} 1260 90 0 0 {name=l4_2 lab=VSS}
-C {lab_pin.sym} 1260 60 0 0 {name=l4_3 lab=VSS}
-T {watchdog runs while either PMOS switch is closed} 1220 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 60 0 0 {name=MN_open1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l5_0 lab=closed}
-C {lab_pin.sym} 1480 60 0 0 {name=l5_1 lab=PBAT_G}
-C {lab_pin.sym} 1520 90 0 0 {name=l5_2 lab=open_s0}
-C {lab_pin.sym} 1520 60 0 0 {name=l5_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MP_open0 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l6_0 lab=closed}
-C {lab_pin.sym} 180 200 0 0 {name=l6_1 lab=PBAT_G}
-C {lab_pin.sym} 220 170 0 0 {name=l6_2 lab=VCTL}
-C {lab_pin.sym} 220 200 0 0 {name=l6_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 200 0 0 {name=MP_open1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 230 0 0 {name=l7_0 lab=closed}
-C {lab_pin.sym} 440 200 0 0 {name=l7_1 lab=PINV_G}
-C {lab_pin.sym} 480 170 0 0 {name=l7_2 lab=VCTL}
-C {lab_pin.sym} 480 200 0 0 {name=l7_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=MN_open l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 0 {name=l8_0 lab=open}
-C {lab_pin.sym} 700 200 0 0 {name=l8_1 lab=closed}
-C {lab_pin.sym} 740 230 0 0 {name=l8_2 lab=VSS}
-C {lab_pin.sym} 740 200 0 0 {name=l8_3 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 200 0 0 {name=MP_open l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l9_0 lab=open}
-C {lab_pin.sym} 960 200 0 0 {name=l9_1 lab=closed}
-C {lab_pin.sym} 1000 170 0 0 {name=l9_2 lab=VCTL}
-C {lab_pin.sym} 1000 200 0 0 {name=l9_3 lab=VCTL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 200 0 0 {name=MP_wd l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 230 0 0 {name=l10_0 lab=wd_top}
-C {lab_pin.sym} 1220 200 0 0 {name=l10_1 lab=open}
+C {lab_pin.sym} 1220 200 0 0 {name=l10_1 lab=PBAT_G}
 C {lab_pin.sym} 1260 170 0 0 {name=l10_2 lab=VCTL}
 C {lab_pin.sym} 1260 200 0 0 {name=l10_3 lab=VCTL}
-T {no current through the RC while both switches are open} 1220 245 0 0 0.2 0.2 {}
+T {PBAT's timer, no current through the RC while PBAT is open} 1220 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 200 0 0 {name=R_wd w=0.5e-6 l=118e-6 model=rhigh body=VSS spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l11_0 lab=wd_top}
 C {lab_pin.sym} 1500 230 0 0 {name=l11_1 lab=wd}
@@ -85,20 +54,20 @@ C {lab_pin.sym} 200 370 0 0 {name=l12_1 lab=VSS}
 T {2 pF} 180 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 340 0 0 {name=MN_wd l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 310 0 0 {name=l13_0 lab=wd}
-C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=open}
+C {lab_pin.sym} 440 340 0 0 {name=l13_1 lab=PBAT_G}
 C {lab_pin.sym} 480 370 0 0 {name=l13_2 lab=VSS}
 C {lab_pin.sym} 480 340 0 0 {name=l13_3 lab=VSS}
-T {resets the timer when both switches are open} 440 385 0 0 0.2 0.2 {}
+T {resets PBAT's timer while PBAT is open} 440 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 340 0 0 {name=MN_wd1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 310 0 0 {name=l14_0 lab=wd_b}
 C {lab_pin.sym} 700 340 0 0 {name=l14_1 lab=wd}
 C {lab_pin.sym} 740 370 0 0 {name=l14_2 lab=VSS}
 C {lab_pin.sym} 740 340 0 0 {name=l14_3 lab=VSS}
 T {long devices limit crowbar on the slow ramp} 700 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 340 0 0 {name=MP_wd1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 340 0 0 {name=MP_wd1 l=2u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l15_0 lab=wd_b}
 C {lab_pin.sym} 960 340 0 0 {name=l15_1 lab=wd}
-C {lab_pin.sym} 1000 310 0 0 {name=l15_2 lab=VCTL}
+C {lab_pin.sym} 1000 310 0 0 {name=l15_2 lab=wd_s}
 C {lab_pin.sym} 1000 340 0 0 {name=l15_3 lab=VCTL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=MN_wd2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 310 0 0 {name=l16_0 lab=expired}
@@ -110,6 +79,34 @@ C {lab_pin.sym} 1520 370 0 0 {name=l17_0 lab=expired}
 C {lab_pin.sym} 1480 340 0 0 {name=l17_1 lab=wd_b}
 C {lab_pin.sym} 1520 310 0 0 {name=l17_2 lab=VCTL}
 C {lab_pin.sym} 1520 340 0 0 {name=l17_3 lab=VCTL}
+T {PINV has a timer of its own, so a trip that hands LY from PBAT to PINV starts a new one} 180 1125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1180 0 0 {name=MP_wdi l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1210 0 0 {name=l50_0 lab=wdi_top}
+C {lab_pin.sym} 180 1180 0 0 {name=l50_1 lab=PINV_G}
+C {lab_pin.sym} 220 1150 0 0 {name=l50_2 lab=VCTL}
+C {lab_pin.sym} 220 1180 0 0 {name=l50_3 lab=VCTL}
+C {sg13g2_pr/rhigh.sym} 460 1180 0 0 {name=R_wdi w=0.5e-6 l=118e-6 model=rhigh body=VSS spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 460 1150 0 0 {name=l51_0 lab=wdi_top}
+C {lab_pin.sym} 460 1210 0 0 {name=l51_1 lab=wdi}
+C {sg13g2_pr/cap_cmim.sym} 720 1180 0 0 {name=C_wdi model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1150 0 0 {name=l52_0 lab=wdi}
+C {lab_pin.sym} 720 1210 0 0 {name=l52_1 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1180 0 0 {name=MN_wdi l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1150 0 0 {name=l53_0 lab=wdi}
+C {lab_pin.sym} 960 1180 0 0 {name=l53_1 lab=PINV_G}
+C {lab_pin.sym} 1000 1210 0 0 {name=l53_2 lab=VSS}
+C {lab_pin.sym} 1000 1180 0 0 {name=l53_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1180 0 0 {name=MN_wdi1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1150 0 0 {name=l54_0 lab=wd_b}
+C {lab_pin.sym} 1220 1180 0 0 {name=l54_1 lab=wdi}
+C {lab_pin.sym} 1260 1210 0 0 {name=l54_2 lab=VSS}
+C {lab_pin.sym} 1260 1180 0 0 {name=l54_3 lab=VSS}
+T {either timer expiring pulls wd_b low} 1220 1225 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1180 0 0 {name=MP_wdi1 l=2u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1210 0 0 {name=l55_0 lab=wd_s}
+C {lab_pin.sym} 1480 1180 0 0 {name=l55_1 lab=wdi}
+C {lab_pin.sym} 1520 1150 0 0 {name=l55_2 lab=VCTL}
+C {lab_pin.sym} 1520 1180 0 0 {name=l55_3 lab=VCTL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MN_en l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l18_0 lab=en_b}
 C {lab_pin.sym} 180 480 0 0 {name=l18_1 lab=EN_H}
