@@ -106,6 +106,7 @@ save v(PA) v(PB) v(LX) v(LY) v(VSTO) v(VCTL) v(PBAT_G) v(PINV_G) v(xdut.nx_g) v(
 * and neg leave +1.4 mA and -1.4 mA when PBAT opens. stop: zero, deliver, open
 * (HOLD_N or HOLD_P reached), dump (HOLD_N after the dump) or invest (into DUMP).
 * ma sets the current at the LY change, 0 for the 1.0 V drain (about 15 mA).
+* A free pad never starts above VSTO, and INVEST_MAKE needs two INVEST clocks.
 set names    = ( p_zero p_lead p_ny_pos p_ny_neg p_pinv_neg p_pinv_pos p37_zero p37_lead n_zero n_lead n_pos n_neg p_low p_high n_low n_high i_low i_high )
 set chains   = ( 1      1      1        1        1          1          1        1        2      2      2     2     1     1      2     2      3     3      )
 set quarters = ( 38     38     38       38       38         38         37       37       38     38     38    38    38    38     38    38     38    38     )
@@ -150,8 +151,14 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   if ma > 0
     let v_cp = ma*1e-3*z_lc
   end
+  if v_cp > v_sto
+    let v_cp = v_sto
+  end
   if chain = 3
     let invest = floor(ma*1e-3*l_ind/(v_sto*tclk) + 0.5) - 1
+  end
+  if (chain = 3) & (invest < 2)
+    let invest = 2
   end
   let t_trip = far
   strcmp is_lead $trip lead
