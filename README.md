@@ -63,7 +63,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | delivery | 39 s | | interface configuration (tt) |
 | sensor_idle | 2.5 s | | interface configuration |
 | sequencer_netlist | about 23 min | 5 min limit | times out in CI, see signoff/pending |
-| switch, drain, supervisor | 6, 82, 7 s | | power configuration, from the first cut |
+| switch, drain, supervisor | 6 s, 190 to 230 s a corner, 7 s | | power configuration; the drain bench runs 18 transients a corner |
 | vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
 
 CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 9d750f3 took 59 minutes on 8 cores and 276 minutes of CPU (355 minutes for commit 94a74c3, whose whole-macro runs were repeated more often), most of it in the harvester configuration's whole-macro runs.

@@ -1,0 +1,25 @@
+# Pads beyond the rails at the drain bench's high-current commutations
+
+The drain bench now drives the power stage through every commutation in the sequencer's phase order, and it also runs the LY changes at about 5 mA and 40 mA. Two of those high-current runs take a pad more than 0.3 V below ground. Every commutation at the currents that a 1.0 V drain or INVEST 12 produce stays above -0.13 V and below VSTO + 0.3 V at all four corners (power/drain, schematic).
+
+| run | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- |
+| drain of PA from 2.7 V (2.4 V at ss), current at the LY change | 33.1 mA | 27.8 mA | 27.9 mA | 36.5 mA |
+| same, lowest PB after MAKE_P | -0.45 V | -0.48 V | -0.50 V | -0.19 V |
+| same, time below -0.3 V | 234 ns | 251 ns | 258 ns | 0 ns |
+| investment of 37 mA into DUMP, lowest LY | -0.065 V | -0.44 V | -0.56 V | -0.067 V |
+| same, time below -0.3 V | 0 ns | 0.12 ns | 0.20 ns | 0 ns |
+
+## Drain from a high PA
+
+SAX is an NMOS whose gate is driven from VCTL, so it conducts poorly once LX rises to within a threshold of VCTL. A drain of PA from 2.7 V is therefore throttled at its start, reaches only 28 to 36 mA at the LY change, and is not finished when QUARTER 38 ends. At tt, 0.74 V is still on CP when NX closes at MAKE_P. SAX and NX then short PA to ground, and the other plate drives PB below ground until the charge has returned through SBY, LY and NY, about 250 ns. The same drain of PB through SBX, a transmission gate, reaches 37.6 mA at tt.
+
+In normal operation only PB is precharged by the dump, and PA swings by the transducer's own charge alone. The SAX row of the switch bench is held from 0 to 1.2 V of PA. A PA drain from 2.4 V or more is therefore outside the range that SAX was sized for, but nothing in the macro limits PA to that range. A transmission gate for SAX, like SBX, would make the PA drain the same as the PB drain. It is not built.
+
+## LY caught late after PINV opens at ss
+
+With 37 mA of investment (26 INVEST clocks at 2.4 V), LY falls from storage to below ground before SAY or NY conducts, and reaches -0.56 V at ss_hot before they close. The gap from the PINV gate (0.6 V under storage) to the first of the SAY and NY gates (0.6 V) is 0.20 ns at ss_cold and 0.24 ns at ss_hot. The sequencer stops INVEST at 12 clocks, which gives 21 mA at ss, and there LY stays above -0.04 V. A faster last pull-up in gate_driver_ny or gate_driver_y would give margin beyond that, but it is not sized yet.
+
+## Margin after each trip on the NY path
+
+At ss_cold LY rises to VSTO + 0.299 V after PBAT opens on the NY path with +1.4 mA left in the inductor, 1 mV under the bound. It reaches VSTO + 0.21 to 0.26 V with -1.4 mA or with almost no current left. The rise therefore does not follow the residual's sign and has not been traced yet. At tt it is 0.085 V and at ff_hot 0.056 V.
