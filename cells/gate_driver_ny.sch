@@ -94,13 +94,13 @@ C {lab_pin.sym} 1000 310 0 0 {name=l15_0 lab=VCTL}
 C {lab_pin.sym} 960 340 0 0 {name=l15_1 lab=PINV_G}
 C {lab_pin.sym} 1000 370 0 0 {name=l15_2 lab=p_on}
 C {lab_pin.sym} 1000 340 0 0 {name=l15_3 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=MN_pbat l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 340 0 0 {name=MN_pbat l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 310 0 0 {name=l16_0 lab=p_on}
 C {lab_pin.sym} 1220 340 0 0 {name=l16_1 lab=PBAT_G}
 C {lab_pin.sym} 1260 370 0 0 {name=l16_2 lab=x1}
 C {lab_pin.sym} 1260 340 0 0 {name=l16_3 lab=VSS}
 T {interlock releases as PBAT_G passes about VCTL/2, so NY holds LY while PBAT opens} 1220 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 340 0 0 {name=MN_pinv l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 340 0 0 {name=MN_pinv l=0.6u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 310 0 0 {name=l17_0 lab=x1}
 C {lab_pin.sym} 1480 340 0 0 {name=l17_1 lab=PINV_G}
 C {lab_pin.sym} 1520 370 0 0 {name=l17_2 lab=VSS}
