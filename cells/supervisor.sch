@@ -242,3 +242,7 @@ C {lab_pin.sym} 480 1070 0 0 {name=l43_0 lab=FAULT_H}
 C {lab_pin.sym} 440 1040 0 0 {name=l43_1 lab=fault_n}
 C {lab_pin.sym} 480 1010 0 0 {name=l43_2 lab=VCTL}
 C {lab_pin.sym} 480 1040 0 0 {name=l43_3 lab=VCTL}
+C {sg13g2_pr/cap_cmim.sym} 720 1040 0 0 {name=C_safe model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1010 0 0 {name=l44_0 lab=SAFE_H}
+C {lab_pin.sym} 720 1070 0 0 {name=l44_1 lab=VSS}
+T {1 pF, six times the drivers' inputs, against their kicks at every request edge} 700 1085 0 0 0.2 0.2 {}
