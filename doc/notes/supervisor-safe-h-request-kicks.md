@@ -26,7 +26,7 @@ Every run below uses the first settings unless a step cap of 1 us is given. CPU 
 | INVEST 0 | stopped at 3.94359 ms on SAX_H, 526 s, 23,984 points | finished, 777 s, 33,060 points (6,482 rejected), 104,177 iterations |
 | INVEST 12 | finished | finished, 1013 s, 38,943 points (7,557 rejected), 123,952 iterations |
 
-The INVEST 12 period gives the same figures as before within rounding (precharge 1.25 V, PB peak 2.25 V, lowest pad -0.44 V on LX).
+The harvest bench itself (signoff sim at tt) finished both periods and its sequencer run on the first attempt, in 2,274 s of CPU over the three runs. Its figures are those of the last CI run within rounding (net 17.0 and 33.0 nJ, gain 1.94, efficiency 67.7%, precharge 1.25 V, PB peak 2.25 V, lowest pad -0.44 V on LX), except the zero-current residual, now 4.1% from the INVEST 0 period that used to finish only on tighter tolerances. The supervisor bench at tt is unchanged (watchdog 2.07 us, VDD fall trip 0.38 V).
 
 ## What is left
 
