@@ -22,7 +22,7 @@ Every run below uses the first settings unless a step cap of 1 us is given. CPU 
 | run | before | after |
 |---|---|---|
 | INVEST 8 | stopped at 3.94478 ms on SAFE_H, 717 s, 33,164 points (6,762 rejected), 189,916 iterations | finished, 912 s, 38,581 points (7,546 rejected), 122,333 iterations |
-| INVEST 8, 1 us cap | stopped at 2.19364 ms | finished, 999 s, 40,960 points (7,461 rejected), 126,833 iterations |
+| INVEST 8, 1 us cap | stopped at 2.19364 ms (design review, W6) | finished, 999 s, 40,960 points (7,461 rejected), 126,833 iterations |
 | INVEST 0 | stopped at 3.94359 ms on SAX_H, 526 s, 23,984 points | finished, 777 s, 33,060 points (6,482 rejected), 104,177 iterations |
 | INVEST 12 | finished | finished, 1013 s, 38,943 points (7,557 rejected), 123,952 iterations |
 
@@ -30,4 +30,4 @@ The harvest bench itself (signoff sim at tt) finished both periods and its seque
 
 ## What is left
 
-The capacitor does not remove the stops at request edges. ngspice names the first node in equation order that fails its convergence test, not the node that caused the failure, and SAFE_H sits early in that order. A trial with a 300 fF wire estimate on SAFE_H added to the 1 pF stopped at 2.19435 ms on PA, at the edge that opens NY for the investment, and with a 1 us cap at 3.94481 ms on VCTL, at the same SBX opening as the first stop. The next suspects are the request chain itself (the level_up latches switching on their device capacitance alone at the Icarus view's 0.2 ns edges) and the drivers' input gates, whose internal nodes are what kicks SAFE_H. A wire estimate for SAFE_H belongs with those changes.
+The capacitor does not remove the stops at request edges. ngspice names the first node, in equation order, that fails its convergence test, so the node named need not be the cause. A trial with a 300 fF wire estimate on SAFE_H added to the 1 pF stopped at 2.19435 ms on PA, at the edge that opens NY for the investment, and with a 1 us cap at 3.94481 ms on VCTL, at the same SBX opening as the first stop. The next suspects are the request chain itself (the level_up latches switching on their device capacitance alone at the Icarus view's 0.2 ns edges) and the drivers' input gates, whose internal nodes are what kicks SAFE_H. A wire estimate for SAFE_H belongs with those changes.
