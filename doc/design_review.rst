@@ -182,6 +182,41 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
      - measures something else
      - The threshold is half the settled VCTL, and the precharge is read when the clock stops after the dump.
      - harvest and startup benches
+   * - W1
+     - The pad rows counted PA, PB and LX but not LY, which reached VSTO + 0.92 V into DELIVER_N, -0.78 V at INVEST into DUMP and -0.46 V after each PBAT opening.
+     - breaks the pad rows
+     - The harvest bench's pad rows count LY.
+     - harvest bench, pads_above_ground and pads_below_storage (every pad within -0.12 V and VSTO + 0.21 V at every corner on the schematic)
+   * - W2, P1
+     - After the sensor opened PBAT, LY floated until NY closed through the sequencer's synchroniser two to three clocks later, and with INVEST above 0 NY then opened again under the residual before PINV closed.
+     - breaks the pad rows
+     - LY gets its next path at the trip in the storage domain. PINV, requested from the second clock of DELIVER_P when INVEST is above 0, takes LY from PBAT, and INVEST is counted from the synchronised trip. Otherwise gate_driver_ny closes NY on TRIP_H, with its interlock in the last stage. The watchdog times PBAT and PINV separately, because the handover joins their closures.
+     - drain bench, trips on both paths with residuals of +1.4 and -1.4 mA at every corner (LY at most VSTO + 0.15 V on the NY path and VSTO + 0.04 V on the PINV path); design notes on LY after the trip and the watchdog across the handover
+   * - W3
+     - The fixed LY gaps of 1.2 to 1.4 ns overshot at large currents (VSTO + 0.92 V at 31.1 mA, -0.78 V at 19.8 mA).
+     - breaks the pad rows
+     - PBAT is requested a clock before the Y switches open and closes at full strength once LY has swung up (a pull-down gated by LY). SAY and NY are requested a clock before PINV opens, and SAY closes at full strength once LY has swung down. Weak paths behind the old interlocks close them when LY cannot swing.
+     - drain bench, LY gaps at 5, 14 and 28 to 38 mA at every corner (LY at most VSTO + 0.26 V into the deliveries); INVEST into DUMP at 37 mA, beyond INVEST 12's 21 to 29 mA, still reaches -0.42 V at ss_hot and stands in signoff/pending
+   * - W4
+     - The harvest bench read the current at each PBAT opening at a time passed through a variable, 3.4 ns late.
+     - a figure reads low
+     - The current is read at the gate crossing itself (meas find when). The count of openings is rounded, because the loop had stopped one opening early in the invested period.
+     - harvest bench, zcs_residual
+   * - W5, P2
+     - The dump ran past the current's zero by 102 ns, and LX floated a clock with 1.28 mA reversed (-0.44 V).
+     - breaks the pad rows
+     - The dump counts QUARTER - 2 clocks, because damping moves its current zero about two clocks ahead of the drain's CP zero. The residual still flows towards PB when SBX opens, and NX closes a clock later.
+     - drain bench, dump end at every corner (residual -0.11 to -0.45 mA towards PB, LX no lower than -0.12 V); harvest bench, pad rows
+   * - W6
+     - Whole-macro runs of other inputs stopped where the bench's own finished (INVEST 8 at tt on SAFE_H).
+     - a user's case cannot be simulated
+     - SAFE_H had only the drivers' inputs on it, and every request edge kicked it by 40 to 68 mV. A 1 pF MIM capacitor in the supervisor holds it, and the net now has its wire estimate too. The LY-side changes above removed the edges at which the INVEST 0 period had stopped.
+     - INVEST 8 and the harvest bench at tt on their first settings (design note on SAFE_H's request kicks)
+   * - W9
+     - The safety benches at ff_hot failed on other causes than their pending reasons gave, one on a time reversal of the Icarus view after ngspice had rejected a step.
+     - a pending reason is untrue
+     - The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives, which take rejected steps back. The pending reasons give what the last run showed.
+     - sequencer_views bench (XSPICE against Icarus, 0 mismatches at tt); safety configuration
 
 Status
 ------

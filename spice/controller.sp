@@ -44,4 +44,6 @@ xuchg chg_en CHG_H VDD VCTL VSS level_up
 * bias lines run to five blocks, estimated 150 fF each
 cvbn VBN VSS 150f
 cvbp VBP VCTL 150f
+* SAFE_H runs to the nine switch drivers and its core shifter
+cw_safe SAFE_H VSS 300f    $ wire estimate 300 fF
 .ends controller
