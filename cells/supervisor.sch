@@ -243,3 +243,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 1040 0 0 {name=C_safe model=cap_cmim w=26e-6 l=26
 C {lab_pin.sym} 720 1010 0 0 {name=l44_0 lab=SAFE_H}
 C {lab_pin.sym} 720 1070 0 0 {name=l44_1 lab=VSS}
 T {1 pF, six times the drivers' inputs, against their kicks at every request edge} 700 1085 0 0 0.2 0.2 {}
+T {both latch nodes carry capacitance tilted to the clear state, so a long time step cannot land the latch set} 180 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1320 0 0 {name=C_fault model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1290 0 0 {name=l56_0 lab=fault}
+C {lab_pin.sym} 200 1350 0 0 {name=l56_1 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 460 1320 0 0 {name=C_fault_b model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 1290 0 0 {name=l57_0 lab=fault_b}
+C {lab_pin.sym} 460 1350 0 0 {name=l57_1 lab=VCTL}

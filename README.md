@@ -69,6 +69,15 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 
 CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 9d750f3 took 59 minutes on 8 cores and 276 minutes of CPU (355 minutes for commit 94a74c3, whose whole-macro runs were repeated more often), most of it in the harvester configuration's whole-macro runs.
 
+## Commutations
+
+Every change of the bridge is made in the storage domain, inside the switch drivers, so that no pad leaves the rails while the sequencer's clock and synchroniser catch up.
+
+- Into each delivery, NX closes a clock before the Y switches open, and PBAT is requested in that same clock. PBAT's driver is then armed and closes PBAT at full strength as soon as LY has swung up, through a last pull-down gated by LY. A weak path behind the interlock on the Y gates closes it in tens of nanoseconds if LY cannot swing.
+- When the zero-current sensor trips, PBAT opens without the clock. After DELIVER_P with INVEST above 0, PINV (requested from the second clock of the delivery) takes LY over at the same trip, and INVEST is counted from the synchronised trip. After DELIVER_N, or DELIVER_P with INVEST 0, NY clamps LY to ground at the trip. Its interlock against PBAT_G and PINV_G sits in its last stage, so NY holds LY while PBAT's gate is still rising.
+- At INVEST into DUMP, SAY and NY are requested a clock before PINV opens, and SAY closes at full strength once LY has swung down. SBX then closes, NX and SAX open a clock later, and the dump runs QUARTER - 2 clocks, so its current still flows towards PB when SBX opens. NX closes a clock after that.
+- The watchdog times PBAT and PINV separately, because the handover at the trip joins their closures.
+
 ## How the whole-macro figures are made
 
 The harvest and startup benches are command benches (benches/harvest.py and benches/startup.py). Each writes its decks into the run folder that signoff gives it, each deck starting with the corner's header and the leaf cells ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and runs them side by side in ngspice, one thread each.
