@@ -31,3 +31,7 @@ The harvest bench itself (signoff sim at tt) finished both periods and its seque
 ## What is left
 
 The capacitor does not remove the stops at request edges. ngspice names the first node, in equation order, that fails its convergence test, so the node named need not be the cause. A trial with a 300 fF wire estimate on SAFE_H added to the 1 pF stopped at 2.19435 ms on PA, at the edge that opens NY for the investment, and with a 1 us cap at 3.94481 ms on VCTL, at the same SBX opening as the first stop. The next suspects are the request chain itself (the level_up latches switching on their device capacitance alone at the Icarus view's 0.2 ns edges) and the drivers' input gates, whose internal nodes are what kicks SAFE_H. A wire estimate for SAFE_H belongs with those changes.
+
+## With the storage-domain commutations
+
+After the LY changes moved into the storage domain (the notes on the LY gaps and on LY after the trip), INVEST 8 at tt had already finished on the first settings without the capacitor, in a run by hand with the Icarus view. With the capacitor, SAFE_H's 300 fF wire estimate and the XSPICE view, INVEST 8 at tt finished on the first settings again (esto 33.4 nJ, every pad within -0.11 V and VSTO + 0.06 V; run by hand, about 18 minutes on a loaded machine, CPU time not recorded), and so did the harvest bench at every corner.
