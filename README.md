@@ -19,20 +19,20 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures and the peak figures come from the clean-clone `.ci/run` of commit 9d750f3, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The same harvest figures at ff_hot and startup figures at every corner had come from `signoff sim` of those benches in this tree, and the same harvest figures at tt, ss_cold and ss_hot from an earlier `signoff run` of the configuration on the same circuit. The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from the clean-clone `.ci/run` of commit f9e5de5, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The block figures come from `signoff sim` or `signoff run` of the named configuration.
 
 ### Whole macro
 
 | corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 17.0 nJ | 33.0 nJ | 1.94 | 67.7% | 0.61 uW | 3.2% | -0.44 V | -0.45 V | 1.25 V | 2.25 V |
-| ss_cold | 15.8 nJ | 28.7 nJ | 1.82 | 69.8% | 0.40 uW | 2.0% | -0.50 V | -0.34 V | 1.10 V | 2.06 V |
-| ss_hot | 16.7 nJ | 29.8 nJ | 1.78 | 67.5% | 0.44 uW | 0.76% | -0.44 V | -0.33 V | 1.09 V | 2.07 V |
-| ff_hot | 11.8 nJ | 31.2 nJ | 2.63 | 54.8% | 2.23 uW | 14.7% | -0.37 V | -0.68 V | 1.51 V | 2.52 V |
+| tt | 16.9 nJ | 34.2 nJ | 2.02 | 65.0% | 0.62 uW | 3.3% | -0.11 V | +0.06 V | 1.43 V | 2.43 V |
+| ss_cold | 15.8 nJ | 30.1 nJ | 1.91 | 64.2% | 0.41 uW | 1.9% | -0.11 V | +0.11 V | 1.38 V | 2.34 V |
+| ss_hot | 16.7 nJ | 31.1 nJ | 1.87 | 62.3% | 0.45 uW | 0.44% | -0.11 V | +0.13 V | 1.35 V | 2.34 V |
+| ff_hot | 11.0 nJ | 31.5 nJ | 2.87 | 53.3% | 2.31 uW | 15.1% | -0.11 V | +0.05 V | 1.60 V | 2.61 V |
 
-At tt the INVEST 0 period finished on the tighter tolerances after the 2 us and 1 us step caps had stopped, and the INVEST 12 period on its first attempt; at ss_cold and ss_hot both finished on their first, and at ff_hot both on the 1 us step cap. The lowest pad at every corner is LX at the end of the dump, where it floats for one clock with a small reversed current (the design note on pads below ground at commutations); PA and PB stay above -0.1 V since NY was made 1 mm and the LX switches slower to close (the design note on the drain start's return path). At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing in both periods, so the zero-current residual is 14.7%, over its 10% bound. This matches the design review's F2, which puts it on the sensor's early-trip current, biased from an rhigh resistor off VCTL; its fix is not built yet. The controller figure is bounded at tt only; at ff_hot it is 2.23 uW, of which the sequencer's static current (665 nA at 1.32 V, the transistor run) makes about 0.88 uW, and the control draw (7.3 nJ over the window, sequencer included) takes the net energy without investment down to 11.8 nJ.
+Both periods finish on their first settings at every corner. Every pad, LY included, stays within the rails over both periods; the lowest is LX at -0.11 V as DRAIN_N starts, and the highest is LY just after a trip or into DELIVER_N. INVEST is counted from the synchronised trip, so INVEST 12 now holds PINV for about 14.5 clocks, and the precharge and PB peak are higher than with the earlier count. At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing, so the zero-current residual is over its 10% bound. This matches the design review's F2, which puts it on the sensor's early-trip current, biased from an rhigh resistor off VCTL; its fix is not built yet. The controller figure is bounded at tt only. At ff_hot it is about 2.3 uW, of which the sequencer's static current (705 nA at 1.32 V, the transistor run) makes about 0.93 uW.
 
-In the peak bench all 20 samples at tt run to their end with a firing error of 0.80 to 4.35% (harvester/peak, schematic). In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.1 us at ss_cold, 89.4 us at ss_hot and 49.3 us at ff_hot, the two phases within 0.3 us of each other, and the first drain brings 84.5%, 82.5%, 82.2% and 86.2% of CP's energy into storage (worse phase; harvester/startup, schematic). The monitor reads the reference's bias current through a 1 us low-pass, with its drain on a quiet bench source: read across the storage node without a filter, meter rounding while the clock ran and nanosecond kicks at switch edges had counted as unsettled (the design note on reference settling and meter noise).
+In the peak bench 17 of the 20 samples at tt fire within 5% of the true peak (0.005 to 4.89%), and samples 3, 13 and 16 miss at 5.02%, 5.68% and 6.40% (harvester/peak, schematic). Each miss is the first positive hold, which swings only from 0 to 0.94 V, where the detector fired 242 to 274 us after the peak; the invested hold of the same samples stays under 2.4%. The detector has not changed since the CI run of commit 9d750f3, where all 20 samples gave 0.80 to 4.35%, but the power stage ahead of it in the netlist gained devices, which we take to have changed each sample's mismatch draws (not traced). The row stands in signoff/pending. In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.0 us at ss_cold, 89.2 us at ss_hot and 49.7 us at ff_hot, and the first drain brings 82.0%, 79.0%, 79.4% and 84.5% of CP's energy into storage (worse phase; harvester/startup, schematic).
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist.
 
@@ -48,15 +48,23 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | disabled zero-current sensor, uic power-up | at most 1 nA | 0.001 tt, 0.14 ff_hot nA | interface/sensor_idle, schematic |
 | zero-current residual at PBAT opening | at most 10% | 2.06% tt to 5.85% ff_hot | interface/delivery, schematic |
 | storage current with VDD absent, 3.3 V | at most 1 uA | 5.19 uA ff_hot (missed) | safety/vdd_absent, schematic |
-| sequencer energy a clock, static current | | 0.77 pJ and 22.4 nA tt, 0.59 pJ and 2.7 nA ss_cold, 0.59 pJ and 9.7 nA ss_hot, 1.13 pJ and 665 nA ff_hot | harvester/harvest (sequencer run), schematic |
+| sequencer energy a clock, static current | | 0.80 pJ and 24.3 nA tt, 0.61 pJ and 2.9 nA ss_cold, 0.61 pJ and 10.4 nA ss_hot, 1.17 pJ and 705 nA ff_hot | harvester/harvest (sequencer run), schematic |
+| pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.13 V to VSTO + 0.26 V at every corner | power/drain, schematic |
+| the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
+| the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
+| LY after a trip, NY path and PINV path | at most VSTO + 0.3 V | VSTO + 0.15 V ss_cold worst, VSTO + 0.04 V | power/drain, schematic |
+| LY into a delivery, 5 to 38 mA | at most VSTO + 0.3 V | VSTO + 0.26 V ss_hot worst (33 mA into DELIVER_N) | power/drain, schematic |
+| dump current when SBX opens | | -0.33 mA tt, -0.20 ss_cold, -0.11 ss_hot, -0.45 ff_hot, towards PB | power/drain, schematic |
+| watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.07 us ss_cold (missed), 2.61 us ss_hot; no value at ff_hot | power/supervisor, schematic |
+| sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 in 75,488 samples tt | interface/sequencer_views |
 
 ### CPU time
 
 | bench | CPU | budget | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 40 min at tt (INVEST 0 finishing on its third attempt), 31 min at ss_cold and 30 min at ss_hot (every run on its first), 35 min at ff_hot (both periods on their second), in the CI run named above. One INVEST 12 period at tt alone: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner, and a run that stops is repeated; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
-| startup (two phases side by side) | 17 min at tt, 23 min at ss_cold, 22 min at ss_hot and 14 min at ff_hot in the CI run (ss_cold and ss_hot with one run repeated); 11, 16, 15 and 10 min in a `signoff sim` of the bench alone | about 5 min a phase | over budget at ss_cold and ss_hot, where a run is repeated |
-| peak (one sample) | 64 to 127 s in the CI run | about 90 s a sample | over budget, 20 samples at tt |
+| harvest (two periods and the sequencer run, side by side) | 30.9 min at tt, 32.0 min at ss_cold, 30.6 min at ss_hot and 28.4 min at ff_hot, every run on its first attempt, in the CI run named above. One INVEST 12 period at tt alone, before the storage-domain commutations: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
+| startup (two phases side by side) | 12.1 min at tt, 12.9 min at ss_cold, 11.5 min at ss_hot and 12.0 min at ff_hot in the CI run, every run on its first attempt | about 5 min a phase | slightly over budget |
+| peak (one sample) | 56 to 89 s in the CI run | about 90 s a sample | 20 samples at tt |
 | detector | 37 s | | control configuration |
 | reference | 3 s | | control configuration |
 | halt | 33 s | | control configuration |
@@ -67,7 +75,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | switch, drain, supervisor | 6 s, 190 to 230 s a corner, 7 s | | power configuration; the drain bench runs 18 transients a corner |
 | vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
 
-CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The whole run is over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes: a clean-clone .ci/run of commit 9d750f3 took 59 minutes on 8 cores and 276 minutes of CPU (355 minutes for commit 94a74c3, whose whole-macro runs were repeated more often), most of it in the harvester configuration's whole-macro runs.
+CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The clean-clone .ci/run of commit f9e5de5 took 49 minutes on 8 cores and 232 minutes of CPU, against 276 minutes for commit 9d750f3, most of it in the harvester configuration's whole-macro runs. That is still over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes.
 
 ## Commutations
 
