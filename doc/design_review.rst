@@ -221,4 +221,4 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
 Status
 ------
 
-The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench finish on their first settings at every corner, and INVEST 8 at tt does too. Every pad, LY included, stays within -0.12 V and VSTO + 0.21 V over both periods at every corner on the schematic. The drain bench takes every commutation in the sequencer's order at every corner. Two of its stress runs, a drain of PA from 2.4 to 2.7 V and 37 mA of investment at ss, still take a pad below -0.3 V and stand in signoff/pending with zcs_residual at ff_hot (15.1%). The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
+The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench finish on their first settings at every corner, and INVEST 8 at tt does too. Every pad, LY included, stays within -0.12 V and VSTO + 0.21 V over both periods at every corner on the schematic. The drain bench takes every commutation in the sequencer's order at every corner. Two of its stress runs, a drain of PA from 2.4 to 2.7 V and 37 mA of investment at ss, still take a pad below -0.3 V and stand in signoff/pending with zcs_residual at ff_hot (15.1%) and peak_error, which three of the 20 mismatch samples now miss in their first hold (5.02 to 6.40%). The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.

@@ -102,6 +102,9 @@ module sequencer (
   assign counting = holding & ~waiting | ~nx & (sax | sbx) | investing;
   assign load     = ~counting | check_end & skip;
 
+  // The dump runs two clocks short of QUARTER, because damping puts its
+  // current zero about two clocks ahead of the drain's CP zero, and SBX must
+  // open while the current still flows towards PB.
   always_comb begin
     if (~nx & ~to_hold_n)                       load_value = quarter;
     else if (dump_overlap)                      load_value = (quarter > 6'd3) ? quarter - 6'd2 : 6'd1;
