@@ -1,41 +1,54 @@
 # Charge comparator reference on substrate PNP diodes
 
-The reference of the charge comparator now uses three diode-connected pnpMPA devices (emitter on the diode node, base and collector on VSS) in place of the npn13G2 HBTs. Whole-macro runs stopped again and again with "timestep too small" naming one of the three VBIC instances, while the comparator was disabled and static (at the ready edge of the bias reference near 105 us and at 607 us in a quiet hold). A first run with pnpMPA diodes in their place went through 6 ms, but later runs named the pnpMPA instance at the same points, so the diodes were only the most sensitive devices of a Newton iteration that failed elsewhere. The cause was the charge tolerance at starved stages (see the note on whole-macro runs stopping where a starved node switched). We keep the pnpMPA diodes because the Gummel-Poon model has no thermal node, so the three trickle currents that the HBTs needed (about 20 nW) are gone, and because the larger emitter ratio suits the mismatch target better.
+The reference of the charge comparator uses diode-connected pnpMPA devices (emitter on the diode node, base and collector on VSS) in place of the npn13G2 HBTs. Whole-macro runs stopped again and again with "timestep too small" naming one of the three VBIC instances, while the comparator was disabled and static (at the ready edge of the bias reference near 105 us and at 607 us in a quiet hold). A first run with pnpMPA diodes in their place went through 6 ms, but later runs named the pnpMPA instance at the same points, so the diodes were only the most sensitive devices of a Newton iteration that failed elsewhere. The cause was the charge tolerance at starved stages (see the note on whole-macro runs stopping where a starved node switched). We keep the pnpMPA diodes because the Gummel-Poon model has no thermal node, so the three trickle currents that the HBTs needed (about 20 nW) are gone, and because a large emitter ratio suits the mismatch target.
 
 ## Design
 
-The core is unchanged in form. An NMOS equalizer pair (MNA, MNB) forces the emitter of Q1 and the top of R1 to the same voltage, so R1 carries IP = VT ln 128 / R1, and MP3 copies IP into R2 and Q3 to give VR = VBE3 + (R2/R1) ΔVBE. The divider on VSTO is compared with VR.
+An NMOS equalizer pair (MNA, MNB) forces the emitter of Q1 and the top of R1 to the same voltage, so R1 carries IP = VT ln 220 / R1, and MP3 copies IP into R2 and Q3 to give VR = VBE3 + (R2/R1) ΔVBE. The divider on VSTO is compared with VR, and FULL_H is read within one enable of 16 clocks.
+
+Every offset inside the ΔVBE loop reaches the trip multiplied by R2/R1 and by the divider, about 8 in all, and a mirror error δ between MP1 and MP2 adds (VT + 1/(gm/I) of the pair) δ to ΔVBE. The first PNP version (1 uA a branch, 2u/6u mirrors, rhigh) had a DC estimate of σ(trip) = 19 mV over 40 seeds, most of it in MP1 and MP2 (12 mV), the equalizer pair (8 mV), MP3 (7 mV) and the divider (6 mV). Longer mirrors at 1 uA did not settle within the enable (see the note on long mirrors), so the core now runs at about 4 uA a branch. At a fixed current and length, the mismatch of a mirror in strong inversion does not depend on its width, while its settling time goes as L²/Vov, so the mirrors are narrow and long with about 1 V of overdrive. Every resistor is rppd, whose sheet mismatch of 1.5% against 5% for rhigh gives a divider ratio about seven times tighter at the same resistance and width.
 
 | item | value | reason |
 | --- | --- | --- |
 | Q1, Q3 | one unit, w 1u l 2u | |
-| Q2 | 128 units | ΔVBE of 128 mV at tt, so the PTAT gain R2/R1 is 3.4 instead of 6.5 |
-| R1 | rhigh w 2u l 188u | IP of about 1 uA |
-| R2 | rhigh w 2u l 640u | flat trip from 0 to 70 C |
-| MP1, MP2, MP3 | 2u/6u | longest that lets the core settle within 16 clocks |
-| MP4 | 1u/6u | comparator bias at half the core current |
-| RD1, RD2 | rhigh w 1u, l 895.7u and 511.3u | trip centred at 3.26 V |
-| MD1, MD2, MD3 | 1u/0.6u to VSS, gate ENB | defined diode nodes while disabled |
+| Q2 | 220 units, Q1 at the centre of a 13 x 17 array | ΔVBE of 142 mV at tt, so R2/R1 is 3 |
+| MNA, MNB | 4 units of 20u/4u each | weak inversion, so a mirror error adds little gate voltage |
+| MP1, MP2, MP3 | 2 units of 1.5u/12u each | strong inversion for matching, and the loop still settles at 4 uA |
+| MP4 | one unit of 1.5u/12u | comparator bias, about 2 uA |
+| R1, R2 | 2 and 6 units of rppd, w 2u l 142.5u | IP of about 4 uA, and R2/R1 = 3 keeps the static trip within 1 mV from 0 to 70 C |
+| RD1, RD2 | 20 and 12 units of rppd, w 1u l 76.7u | trip centred near 3.26 V, about 5 uA in the divider |
+| MC1, MC2 | 4 units of 10u/4u each | input pair |
+| MC4, MC5 | 2 units of 2u/8u each | load, long for matching |
+| MPT | 4u/0.5u, gate SN | the divider closes when the kick ends, so VD never leads VR |
+| MD1, MD2, MD3 | 1u/0.6u to VSS, gate SN | diode nodes held at VSS while disabled and through the kick |
 
-At tt and 3.26 V the operating point gives ΔVBE = 127.6 mV, 128.6 mV across R1, VBE3 = 0.737 V and VR = 1.175 V. The trip on the halt testbench sits above the static crossing of VD and VR (3.235 V at tt), by 15 mV at ff_hot, 30 mV at tt and 49 mV at ss_cold, because the comparator needs that much overdrive to switch within the 1 us enable. This shift is part of every figure below, and the divider was set from the testbench.
+At tt and 3.26 V the operating point gives ΔVBE = 142.3 mV, VBE3 = 0.774 V and VR = 1.200 V. The divider and the emitter ratio were set on the halt testbench, whose trip lies about 50 mV above the static crossing of VD and VR because VR approaches its final value from above and FULL_H counts only within 0.9 us of EN_H (see the note on the trip's read time).
 
-The quarter-unit trickles from VBP are removed. The Gummel-Poon model has no thermal node, and the stops they were meant to prevent came from the VBIC model. VBN and VBP stay on the symbol but are not used inside. With EN_H low, the operating point at 3.3 V gives 4 pA into the comparator at tt and 0.14 nA at ff_hot.
+VBN and VBP stay on the symbol but are not used inside, because the core restarts from its own kick at every enable. With EN_H low every node of the comparator is held, and it draws 0.23 nA at tt.
 
 ## Results
 
-Schematic view, halt testbench, one corner a run, with `signoff sim signoff/control.toml halt --corner CORNER --out build/work/comparator/final2_CORNER`.
+Schematic view, halt testbench, `signoff sim signoff/control.toml halt --corner CORNER --samples 0`. The testbench runs the bias reference beside the comparator with the controller's wire load on VBN and VBP, reads the comparator's own supply current, and bisects the trip to 0.94 mV.
 
-| corner | trip_v (V) | ien_ua | ioff_na | quiet_na | decide_ns | CPU (s) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.265 | 5.41 | 0.40 | 0.27 | 558 | 33 |
-| ss_cold | 3.2675 | 3.80 | 0.41 | 0.27 | 684 | 34 |
-| ss_hot | 3.250 | 5.26 | 0.43 | 0.28 | 588 | 36 |
-| ff_hot | 3.270 | 8.78 | 0.51 | 0.39 | 449 | 42 |
+| corner | trip_v (V) | ien_ua | qen_pc | ioff_na | quiet_na | bias_na | decide_ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.2591 | 19.6 | 23.8 | 0.48 | 0.23 | 20.0 | 757 |
+| ss_cold | 3.2647 | 14.0 | 17.0 | 0.45 | 0.20 | 13.5 | 789 |
+| ss_hot | 3.2675 | 15.5 | 17.2 | 0.50 | 0.22 | 19.9 | 804 |
+| ff_hot | 3.2506 | 25.1 | 31.9 | 0.71 | 0.44 | 35.1 | 718 |
 
-The trip lies 30 mV inside the band at both ends. The testbench ramps storage by 2.5 mV between enables, which sets the resolution of trip_v.
+The currents are taken at the corner's supply (2.7, 2.4 and 3.2 V), and qen_pc is the charge of one enable, kick included. decide_ns is the delay from EN_H to FULL_H with storage at 3.30 V. A run at tt costs 9 to 11 s of CPU.
 
-At tt with storage held at 2.7 V, the enabled current settles at 5.17 uA, which is 8.0 nW for 1 us at each of the two peaks of a 3.5 ms period. Including the start-up kick, an enable draws 8.1 pC, or 12.5 nW. The untuned PNP netlist drew 8.0 pC. With storage ramped from 2.2 to 3.1 V at ss_cold and at ff_hot, FULL_H stays below 1 mV.
+The comparator enables twice a period of 3.5 ms, so it averages 36.8 nW at tt (2.7 V) and 58.4 nW at ff_hot (3.2 V). The first PNP version, run on the same testbench, drew 6.6 pC an enable at tt (10.2 nW) and 10.7 pC at ff_hot (19.5 nW), with about the same quiet current. The rise is the price of a core that settles within the enable with matched devices, and it leaves the controller well under its limit at tt.
 
 ## Mismatch
 
-The mismatch run over 20 seeds on the halt testbench has not been done. A DC estimate (static trip from a storage sweep with the kit's mismatch libraries, 40 seeds at tt) gives σ(trip) = 25 mV. The largest parts, each found with only that group mismatched over 25 seeds, are the mirror pair MP1 and MP2 (11 mV), the equalizer pair (9 mV), the comparator (7 mV), the divider (6 mV), MP3 (6 mV) and R1 with R2 (5 mV). The trip therefore does not hold 3.22 to 3.30 V over seeds. Device area is limited by settling, as described in the note "Long mirrors kept the reference from settling within 16 clocks".
+Schematic view, `signoff sim signoff/control.toml halt --corner CORNER --samples 20` (the halt_trip_mismatch row).
+
+| corner | lowest (V) | highest (V) | mean (V) | σ (mV) |
+| --- | --- | --- | --- | --- |
+| tt | 3.2459 | 3.2722 | 3.2584 | 7.0 |
+| ss_hot | 3.2544 | 3.2806 | 3.2673 | 7.3 |
+| ff_hot | 3.2375 | 3.2637 | 3.2504 | 7.3 |
+
+Every sample trips inside 3.22 to 3.30 V, with 17.5 mV left at the bottom (ff_hot) and 19.4 mV at the top (ss_hot). A DC estimate on the same netlist (static trip from a storage sweep, 20 seeds at tt with one group mismatched at a time) gives 4.0 mV for MP1 and MP2, 3.4 mV for the equalizer pair, 2.8 mV for MP3, 2.0 mV for the input pair, 1.8 mV for the divider, 0.8 mV for R1 and R2 and 0.7 mV for the load, 6.6 mV in quadrature. We take the rest of the 7 mV to come from the decision within the enable.
