@@ -6,6 +6,7 @@
 .param tdrop = {t0 + 2m + 10u}
 .param tend = {tdrop + 150u}
 .param ten_up = 100u
+.param tdrain = 4.66u
 
 * SUPPLIES AND BIAS
 vctl vctl 0 {vdd}
@@ -21,11 +22,18 @@ vrun run_src 0 pwl(0 0 {trun} 0 {trun + 2n} {vdd} {tdrop} {vdd} {tdrop + 2n} 0)
 rrun run_src run_h 1k
 
 * RISING PAD
-* PA starts at the trough and rises to about 1.0 V, PB is held by the power stage.
+* PA sits at its last peak (1.0 V) until the bridge drains it to ground. The bridge
+* lets go 4.66 us later, as RUN_H rises, and PA then rises from the trough to about
+* 1.0 V. PB is held by the power stage.
 ipz1 pb1 pa1 sin(0 20u {1/period} {t0})
 cp1 pa1 pb1 22n
 rpb1 pb1 0 1.5
-rleak1 pa1 0 1g
+rleak1 pa1 top1 1g
+vtop1 top1 0 1.0
+vdrain1 drain1_src 0 pwl(0 0 {trun - tdrain} 0 {trun - tdrain + 2n} {vdd}
++ {trun} {vdd} {trun + 2n} 0)
+rdrain1 drain1_src drain1 1k
+xdrain1 pa1 drain1 0 0 sg13_hv_nmos w=100u l=0.45u ng=1 m=1
 xrise pa1 pb1 run_h peak1 fall1 vbn vbp vdet 0 peak_detector
 
 * FALLING PAD
@@ -68,21 +76,21 @@ cw4 fall2 0 10f $ wire estimate 10 fF
 cw5 peak3 0 10f $ wire estimate 10 fF
 cw6 fall3 0 10f $ wire estimate 10 fF
 
-* The 10 us step limit matches the longest step the harvest runs take during the holds.
-* The current tolerance is the whole-macro benches' own, because 1e-14 stopped this deck
-* with timestep too small on VBN at tt. The shunts let the operating point converge with
-* the bias off.
-.option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
-.save v(pa1) v(pa2) v(peak1) v(fall1) v(peak2) v(fall2) v(peak3) v(fall3) v(vup_det)
+* Step cap and tolerances are the whole-macro benches' own. The charge tolerance must
+* be far below the 0.1 pF nodes' swing, otherwise steps of 10 us cross a starved
+* stage's transition and a failed iterate stops the run. The shunts let the
+* operating point converge with the bias off.
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=3e-16 rshunt=1e12 itl4=100
+.save v(pa1) v(pa2) v(xrise.runi) v(xfall.runi) v(peak1) v(fall1) v(peak2) v(fall2) v(peak3) v(fall3) v(vup_det)
 + i(vdet) i(vup_det)
-.tran 1u {tend} 0 10u
+.tran 1u {tend} 0 2u
 
 .control
 run
 let half = 1.2
 
 * RUNNING
-meas tran vpeak max v(pa1) from=200u to=2.2m
+meas tran vpeak max v(pa1) from=206u to=2.2m
 meas tran tnear1 when v(pa1)={0.9999 * vpeak} rise=1
 meas tran tnear2 when v(pa1)={0.9999 * vpeak} fall=1
 meas tran tfire when v(peak1)=half rise=1
@@ -92,6 +100,8 @@ meas tran fall1_max max v(fall1) from=205u to=1.9m
 meas tran peak2_max max v(peak2) from=205u to=1.9m
 meas tran fall2_max max v(fall2) from=205u to=1.9m
 meas tran idet avg i(vdet) from=300u to=2.2m
+meas tran thold when v(xrise.runi)=half rise=1 from=205u
+meas tran thold_fall when v(xfall.runi)=half rise=1 from=205u
 
 * RUN_H LOW
 * Before the release and after both flags have been set, with the bias up.
@@ -109,6 +119,8 @@ meas tran ioff_peak min i(vup_det) from=12u to=2.36m
 let error_pct = 100 * (vpeak - vfire) / vpeak
 let fire_us = (tfire - (tnear1 + tnear2) / 2) * 1e6
 let fall_us = (tfall2 - 205u) * 1e6
+let hold_us = (thold - 205u) * 1e6
+let hold_fall_us = (thold_fall - 205u) * 1e6
 let fall_ok = (fall2_max gt half) * (peak2_max lt half)
 let rise_clean = fall1_max lt half
 let idet_na = -idet * 1e9
@@ -120,6 +132,8 @@ echo "error_pct = $&error_pct"
 echo "fire_us = $&fire_us"
 echo "fall_ok = $&fall_ok"
 echo "fall_us = $&fall_us"
+echo "hold_us = $&hold_us"
+echo "hold_fall_us = $&hold_fall_us"
 echo "rise_clean = $&rise_clean"
 echo "vpeak = $&vpeak"
 echo "idet_na = $&idet_na"

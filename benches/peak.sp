@@ -8,9 +8,9 @@ peak: detector firing against the true peak after real drain and dump edges
 * lands ahead of it. The source starts 300 us past its zero crossing, so the first hold
 * rises from ground as it does after a drain, with the smallest swing of any hold.
 * Two holds are measured: positive after the first release, and negative after an
-* invested dump. The detector is released 60 clocks into each hold, once the pads
-* have settled.
-.param clock=62.5n quarter=38 invest=12 edge=2n vh={vdd} settle=60
+* invested dump. RUN_H rises with the last switch change of each transfer, and the
+* detector holds its own input until the pads have settled.
+.param clock=62.5n quarter=38 invest=12 edge=2n vh={vdd}
 .param tdel1={1.0*sqrt(cpz*lind)/vdd}
 .param tp1=1.75m tp2=3.5m
 
@@ -21,7 +21,7 @@ peak: detector firing against the true peak after real drain and dump edges
 .param a1={tp1+clock} b1={a1+quarter*clock} d1={b1+clock} arm1={d1+clock} e1={d1+tdel1}
 .param h1={e1+2*clock} m1={h1+(invest-1)*clock} i1={h1+invest*clock} c1={i1+clock}
 .param j1={c1+clock} k1={j1+(quarter-2)*clock} l1={k1+clock}
-.param release0=100u release1={l1+settle*clock}
+.param release0=100u release1={l1}
 .csparam tpeak1={tp1} tpeak2={tp2}
 .csparam trelease1={release0} trelease2={release1}
 

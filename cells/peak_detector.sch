@@ -27,10 +27,10 @@ C {lab_pin.sym} 600 30 0 0 {name=l6 lab=VSS}
 T {4 Mohm, 36 mV at the peak slope, tau 80 us} 630 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MH w=2u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l7 lab=IN}
-C {lab_pin.sym} -20 400 0 1 {name=l8 lab=RUNB}
+C {lab_pin.sym} -20 400 0 1 {name=l8 lab=HOLD}
 C {lab_pin.sym} 20 430 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l10 lab=VSS}
-T {holds IN at 0 V, its operating point} 30 440 0 0 0.2 0.2 {}
+T {holds IN at 0 V, its operating point, until the hold ends} 30 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 400 0 0 {name=MRUP w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 430 0 0 {name=l11 lab=RUNB}
 C {lab_pin.sym} 280 400 0 1 {name=l12 lab=RUN_H}
@@ -47,23 +47,23 @@ C {lab_pin.sym} 880 400 0 1 {name=l20 lab=VBP}
 C {lab_pin.sym} 920 370 0 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 920 400 0 0 {name=l22 lab=VCTL}
 T {tail IU/4, pair bulk at VCTL for headroom} 930 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MIA w=9.76u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MIA w=10.8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 0 {name=l23 lab=AA}
 C {lab_pin.sym} 1180 400 0 1 {name=l24 lab=IN}
 C {lab_pin.sym} 1220 370 0 0 {name=l25 lab=TA}
 C {lab_pin.sym} 1220 400 0 0 {name=l26 lab=VCTL}
-T {arms near +20% of the peak slope} 1230 440 0 0 0.2 0.2 {}
+T {arms just above the fire level} 1230 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 400 0 0 {name=MRA w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 0 {name=l27 lab=BA}
 C {lab_pin.sym} 1480 400 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 1520 370 0 0 {name=l29 lab=TA}
 C {lab_pin.sym} 1520 400 0 0 {name=l30 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MDA w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MDA w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=BA}
 C {lab_pin.sym} -20 660 0 1 {name=l32 lab=BA}
 C {lab_pin.sym} 20 690 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 660 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 660 0 0 {name=MMA w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 660 0 0 {name=MMA w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l35 lab=AA}
 C {lab_pin.sym} 280 660 0 1 {name=l36 lab=BA}
 C {lab_pin.sym} 320 690 0 0 {name=l37 lab=VSS}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 620 630 0 0 {name=l39 lab=OA}
 C {lab_pin.sym} 580 660 0 1 {name=l40 lab=AA}
 C {lab_pin.sym} 620 690 0 0 {name=l41 lab=GAn}
 C {lab_pin.sym} 620 660 0 0 {name=l42 lab=VSS}
-T {small gate, trips with the first stage balanced} 630 700 0 0 0.2 0.2 {}
+T {small gate, trips within a few tens of uV of balance at IN} 630 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 660 0 0 {name=MGAB w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l43 lab=GAn}
 C {lab_pin.sym} 880 660 0 1 {name=l44 lab=VBN}
@@ -145,23 +145,23 @@ C {lab_pin.sym} 1180 1180 0 1 {name=l90 lab=VBP}
 C {lab_pin.sym} 1220 1150 0 0 {name=l91 lab=VCTL}
 C {lab_pin.sym} 1220 1180 0 0 {name=l92 lab=VCTL}
 T {tail IU/4, pair bulk at VCTL for headroom} 1230 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1180 0 0 {name=MIF w=9.2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1180 0 0 {name=MIF w=10.4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1210 0 0 {name=l93 lab=AF}
 C {lab_pin.sym} 1480 1180 0 1 {name=l94 lab=IN}
 C {lab_pin.sym} 1520 1150 0 0 {name=l95 lab=TF}
 C {lab_pin.sym} 1520 1180 0 0 {name=l96 lab=VCTL}
-T {near +14%, makes up for the 80 us lag of IN} 1530 1220 0 0 0.2 0.2 {}
+T {near +25% of the peak slope, makes up for the 80 us lag of IN and the chain delay} 1530 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=MRF w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l97 lab=BF}
 C {lab_pin.sym} -20 1440 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 20 1410 0 0 {name=l99 lab=TF}
 C {lab_pin.sym} 20 1440 0 0 {name=l100 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1440 0 0 {name=MDF w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1440 0 0 {name=MDF w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1410 0 0 {name=l101 lab=BF}
 C {lab_pin.sym} 280 1440 0 1 {name=l102 lab=BF}
 C {lab_pin.sym} 320 1470 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 320 1440 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1440 0 0 {name=MMF w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1440 0 0 {name=MMF w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1410 0 0 {name=l105 lab=AF}
 C {lab_pin.sym} 580 1440 0 1 {name=l106 lab=BF}
 C {lab_pin.sym} 620 1470 0 0 {name=l107 lab=VSS}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 920 1410 0 0 {name=l109 lab=OF}
 C {lab_pin.sym} 880 1440 0 1 {name=l110 lab=AF}
 C {lab_pin.sym} 920 1470 0 0 {name=l111 lab=GFn}
 C {lab_pin.sym} 920 1440 0 0 {name=l112 lab=VSS}
-T {small gate, trips with the first stage balanced} 930 1480 0 0 0.2 0.2 {}
+T {small gate, trips within a few tens of uV of balance at IN} 930 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1440 0 0 {name=MGFB w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 0 {name=l113 lab=GFn}
 C {lab_pin.sym} 1180 1440 0 1 {name=l114 lab=VBN}
@@ -254,12 +254,12 @@ C {lab_pin.sym} 320 2250 0 0 {name=l167 lab=BL}
 C {lab_pin.sym} 280 2220 0 1 {name=l168 lab=VSS}
 C {lab_pin.sym} 320 2190 0 0 {name=l169 lab=TL}
 C {lab_pin.sym} 320 2220 0 0 {name=l170 lab=VCTL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2220 0 0 {name=MDL w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2220 0 0 {name=MDL w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2190 0 0 {name=l171 lab=BL}
 C {lab_pin.sym} 580 2220 0 1 {name=l172 lab=BL}
 C {lab_pin.sym} 620 2250 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} 620 2220 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 2220 0 0 {name=MML w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2220 0 0 {name=MML w=2u l=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2190 0 0 {name=l175 lab=AL}
 C {lab_pin.sym} 880 2220 0 1 {name=l176 lab=BL}
 C {lab_pin.sym} 920 2250 0 0 {name=l177 lab=VSS}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1220 2190 0 0 {name=l179 lab=OL}
 C {lab_pin.sym} 1180 2220 0 1 {name=l180 lab=AL}
 C {lab_pin.sym} 1220 2250 0 0 {name=l181 lab=GLn}
 C {lab_pin.sym} 1220 2220 0 0 {name=l182 lab=VSS}
-T {small gate, trips with the first stage balanced} 1230 2260 0 0 0.2 0.2 {}
+T {small gate, trips within a few tens of uV of balance at IN} 1230 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2220 0 0 {name=MGLB w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2190 0 0 {name=l183 lab=GLn}
 C {lab_pin.sym} 1480 2220 0 1 {name=l184 lab=VBN}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 620 2710 0 0 {name=l217 lab=ASp}
 C {lab_pin.sym} 620 2740 0 0 {name=l218 lab=VCTL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2740 0 0 {name=MASPC w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2770 0 0 {name=l219 lab=ASB}
-C {lab_pin.sym} 880 2740 0 1 {name=l220 lab=RUN_H}
+C {lab_pin.sym} 880 2740 0 1 {name=l220 lab=RUNI}
 C {lab_pin.sym} 920 2710 0 0 {name=l221 lab=ASp}
 C {lab_pin.sym} 920 2740 0 0 {name=l222 lab=VCTL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2740 0 0 {name=MASPH w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -345,7 +345,7 @@ C {lab_pin.sym} 20 3030 0 0 {name=l233 lab=ASm1}
 C {lab_pin.sym} 20 3000 0 0 {name=l234 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3000 0 0 {name=MASNC w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 0 {name=l235 lab=ASm1}
-C {lab_pin.sym} 280 3000 0 1 {name=l236 lab=RUN_H}
+C {lab_pin.sym} 280 3000 0 1 {name=l236 lab=RUNI}
 C {lab_pin.sym} 320 3030 0 0 {name=l237 lab=ASn}
 C {lab_pin.sym} 320 3000 0 0 {name=l238 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 3000 0 0 {name=MASNF w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -365,7 +365,7 @@ C {lab_pin.sym} 1220 3000 0 0 {name=l248 lab=VCTL}
 T {arm latch} 1230 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3000 0 0 {name=MCA w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2970 0 0 {name=l249 lab=QA}
-C {lab_pin.sym} 1480 3000 0 1 {name=l250 lab=RUNB}
+C {lab_pin.sym} 1480 3000 0 1 {name=l250 lab=HOLD}
 C {lab_pin.sym} 1520 3030 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 1520 3000 0 0 {name=l252 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3260 0 0 {name=MIAP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -461,7 +461,7 @@ C {lab_pin.sym} 1520 3780 0 0 {name=l318 lab=VCTL}
 T {peak latch} 1530 3820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 4040 0 0 {name=MCP w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4010 0 0 {name=l319 lab=QP}
-C {lab_pin.sym} -20 4040 0 1 {name=l320 lab=RUNB}
+C {lab_pin.sym} -20 4040 0 1 {name=l320 lab=HOLD}
 C {lab_pin.sym} 20 4070 0 0 {name=l321 lab=VSS}
 C {lab_pin.sym} 20 4040 0 0 {name=l322 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 4040 0 0 {name=MIPP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -532,7 +532,7 @@ C {lab_pin.sym} 320 4560 0 0 {name=l370 lab=VCTL}
 T {falling pad} 330 4600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 4560 0 0 {name=MSFPB w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4590 0 0 {name=l371 lab=SFB}
-C {lab_pin.sym} 580 4560 0 1 {name=l372 lab=RUN_H}
+C {lab_pin.sym} 580 4560 0 1 {name=l372 lab=RUNI}
 C {lab_pin.sym} 620 4530 0 0 {name=l373 lab=SFp}
 C {lab_pin.sym} 620 4560 0 0 {name=l374 lab=VCTL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 4560 0 0 {name=MSFPH w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -548,7 +548,7 @@ C {lab_pin.sym} 1220 4590 0 0 {name=l381 lab=SFm0}
 C {lab_pin.sym} 1220 4560 0 0 {name=l382 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 4560 0 0 {name=MSFNB w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4530 0 0 {name=l383 lab=SFm0}
-C {lab_pin.sym} 1480 4560 0 1 {name=l384 lab=RUN_H}
+C {lab_pin.sym} 1480 4560 0 1 {name=l384 lab=RUNI}
 C {lab_pin.sym} 1520 4590 0 0 {name=l385 lab=SFn}
 C {lab_pin.sym} 1520 4560 0 0 {name=l386 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 4820 0 0 {name=MSFNF w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -568,7 +568,7 @@ C {lab_pin.sym} 620 4820 0 0 {name=l396 lab=VCTL}
 T {fall latch} 630 4860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 4820 0 0 {name=MCF w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 4790 0 0 {name=l397 lab=QF}
-C {lab_pin.sym} 880 4820 0 1 {name=l398 lab=RUNB}
+C {lab_pin.sym} 880 4820 0 1 {name=l398 lab=HOLD}
 C {lab_pin.sym} 920 4850 0 0 {name=l399 lab=VSS}
 C {lab_pin.sym} 920 4820 0 0 {name=l400 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4820 0 0 {name=MIFP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -657,43 +657,143 @@ C {lab_pin.sym} 900 5630 0 0 {name=l456 lab=VSS}
 T {wire estimate 2 fF} 930 5640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 5600 0 0 {name=MFAS w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 5630 0 0 {name=l457 lab=ASB}
-C {lab_pin.sym} 1180 5600 0 1 {name=l458 lab=RUN_H}
+C {lab_pin.sym} 1180 5600 0 1 {name=l458 lab=RUNI}
 C {lab_pin.sym} 1220 5570 0 0 {name=l459 lab=VCTL}
 C {lab_pin.sym} 1220 5600 0 0 {name=l460 lab=VCTL}
-T {ASB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 1230 5640 0 0 0.2 0.2 {}
+T {ASB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 1230 5640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 5600 0 0 {name=MFSP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 5630 0 0 {name=l461 lab=SPB}
-C {lab_pin.sym} 1480 5600 0 1 {name=l462 lab=RUN_H}
+C {lab_pin.sym} 1480 5600 0 1 {name=l462 lab=RUNI}
 C {lab_pin.sym} 1520 5570 0 0 {name=l463 lab=VCTL}
 C {lab_pin.sym} 1520 5600 0 0 {name=l464 lab=VCTL}
-T {SPB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 1530 5640 0 0 0.2 0.2 {}
+T {SPB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 1530 5640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 5860 0 0 {name=MFSF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5890 0 0 {name=l465 lab=SFB}
-C {lab_pin.sym} -20 5860 0 1 {name=l466 lab=RUN_H}
+C {lab_pin.sym} -20 5860 0 1 {name=l466 lab=RUNI}
 C {lab_pin.sym} 20 5830 0 0 {name=l467 lab=VCTL}
 C {lab_pin.sym} 20 5860 0 0 {name=l468 lab=VCTL}
-T {SFB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 30 5900 0 0 0.2 0.2 {}
+T {SFB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 30 5900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 5860 0 0 {name=MFQA w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 5890 0 0 {name=l469 lab=QAB}
-C {lab_pin.sym} 280 5860 0 1 {name=l470 lab=RUN_H}
+C {lab_pin.sym} 280 5860 0 1 {name=l470 lab=RUNI}
 C {lab_pin.sym} 320 5830 0 0 {name=l471 lab=VCTL}
 C {lab_pin.sym} 320 5860 0 0 {name=l472 lab=VCTL}
-T {QAB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 330 5900 0 0 0.2 0.2 {}
+T {QAB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 330 5900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 5860 0 0 {name=MFQP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 5890 0 0 {name=l473 lab=QPB}
-C {lab_pin.sym} 580 5860 0 1 {name=l474 lab=RUN_H}
+C {lab_pin.sym} 580 5860 0 1 {name=l474 lab=RUNI}
 C {lab_pin.sym} 620 5830 0 0 {name=l475 lab=VCTL}
 C {lab_pin.sym} 620 5860 0 0 {name=l476 lab=VCTL}
-T {QPB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 630 5900 0 0 0.2 0.2 {}
+T {QPB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 630 5900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 5860 0 0 {name=MFQF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 5890 0 0 {name=l477 lab=QFB}
-C {lab_pin.sym} 880 5860 0 1 {name=l478 lab=RUN_H}
+C {lab_pin.sym} 880 5860 0 1 {name=l478 lab=RUNI}
 C {lab_pin.sym} 920 5830 0 0 {name=l479 lab=VCTL}
 C {lab_pin.sym} 920 5860 0 0 {name=l480 lab=VCTL}
-T {QFB high while RUN_H is low, W 1u L 0.5u: rated gate swing, far above IU} 930 5900 0 0 0.2 0.2 {}
+T {QFB high while RUNI is low, W 1u L 0.5u: rated gate swing, far above IU} 930 5900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 5860 0 0 {name=MFOL w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 5890 0 0 {name=l481 lab=OL}
-C {lab_pin.sym} 1180 5860 0 1 {name=l482 lab=RUN_H}
+C {lab_pin.sym} 1180 5860 0 1 {name=l482 lab=RUNI}
 C {lab_pin.sym} 1220 5830 0 0 {name=l483 lab=VCTL}
 C {lab_pin.sym} 1220 5860 0 0 {name=l484 lab=VCTL}
-T {OL at its level for IN = 0 while RUN_H is low, so a fall seen before a drain is not flagged after the release, W 1u L 0.5u: rated gate swing, far above IU} 1230 5900 0 0 0.2 0.2 {}
+T {OL at its level for IN = 0 while RUNI is low, so a fall seen before a drain is not flagged after the release, W 1u L 0.5u: rated gate swing, far above IU} 1230 5900 0 0 0.2 0.2 {}
+T {2u x 32u mirror, about 0.9 mV of offset a device} 30 700 0 0 0.2 0.2 {}
+T {2u x 32u mirror, about 0.9 mV of offset a device} 330 1480 0 0 0.2 0.2 {}
+T {2u x 32u mirror, about 0.9 mV of offset a device} 630 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6120 0 0 {name=MHC w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6150 0 0 {name=l1004 lab=HTp}
+C {lab_pin.sym} -20 6120 0 1 {name=l1005 lab=VBP}
+C {lab_pin.sym} 20 6090 0 0 {name=l1006 lab=VCTL}
+C {lab_pin.sym} 20 6120 0 0 {name=l1007 lab=VCTL}
+T {IU charges CHT once RUN_H is high} 30 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 6120 0 0 {name=MHS w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 6150 0 0 {name=l1010 lab=HT}
+C {lab_pin.sym} 280 6120 0 1 {name=l1011 lab=RUNB}
+C {lab_pin.sym} 320 6090 0 0 {name=l1012 lab=HTp}
+C {lab_pin.sym} 320 6120 0 0 {name=l1013 lab=VCTL}
+T {off while RUN_H is low} 330 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 6120 0 0 {name=MHD w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 6090 0 0 {name=l1016 lab=HT}
+C {lab_pin.sym} 580 6120 0 1 {name=l1017 lab=RUNB}
+C {lab_pin.sym} 620 6150 0 0 {name=l1018 lab=VSS}
+C {lab_pin.sym} 620 6120 0 0 {name=l1019 lab=VSS}
+T {empties CHT at once when RUN_H falls} 630 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 6120 0 0 {name=CHT w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 900 6090 0 0 {name=l1022 lab=HT}
+C {lab_pin.sym} 900 6150 0 0 {name=l1023 lab=VSS}
+T {0.1 pF, HOLD falls once HT passes about VBN, 12 us after RUN_H at tt and at least 6 us at every corner} 930 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 6120 0 0 {name=MHLP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 6150 0 0 {name=l1026 lab=HOLD}
+C {lab_pin.sym} 1180 6120 0 1 {name=l1027 lab=HT}
+C {lab_pin.sym} 1220 6090 0 0 {name=l1028 lab=HLp}
+C {lab_pin.sym} 1220 6120 0 0 {name=l1029 lab=VCTL}
+T {HOLD, high while the input and latches are held} 1230 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 6120 0 0 {name=MHLPB w=1u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 6150 0 0 {name=l1032 lab=HLp}
+C {lab_pin.sym} 1480 6120 0 1 {name=l1033 lab=VBP}
+C {lab_pin.sym} 1520 6090 0 0 {name=l1034 lab=VCTL}
+C {lab_pin.sym} 1520 6120 0 0 {name=l1035 lab=VCTL}
+T {pull-up IU/4 against IU, so the trip sits near VBN} 1530 6160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6380 0 0 {name=MHLN w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6350 0 0 {name=l1038 lab=HOLD}
+C {lab_pin.sym} -20 6380 0 1 {name=l1039 lab=HT}
+C {lab_pin.sym} 20 6410 0 0 {name=l1040 lab=HLn}
+C {lab_pin.sym} 20 6380 0 0 {name=l1041 lab=VSS}
+T {short gate, passes IU/4 well below VBN} 30 6420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 6380 0 0 {name=MHLNB w=1u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 6350 0 0 {name=l1044 lab=HLn}
+C {lab_pin.sym} 280 6380 0 1 {name=l1045 lab=VBN}
+C {lab_pin.sym} 320 6410 0 0 {name=l1046 lab=VSS}
+C {lab_pin.sym} 320 6380 0 0 {name=l1047 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 6380 0 0 {name=MHF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 6410 0 0 {name=l1049 lab=HOLD}
+C {lab_pin.sym} 580 6380 0 1 {name=l1050 lab=RUN_H}
+C {lab_pin.sym} 620 6350 0 0 {name=l1051 lab=VCTL}
+C {lab_pin.sym} 620 6380 0 0 {name=l1052 lab=VCTL}
+T {HOLD high while RUN_H is low, whatever the bias} 630 6420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 6380 0 0 {name=MRIP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 6410 0 0 {name=l1055 lab=RUNI}
+C {lab_pin.sym} 880 6380 0 1 {name=l1056 lab=HOLD}
+C {lab_pin.sym} 920 6350 0 0 {name=l1057 lab=RIp}
+C {lab_pin.sym} 920 6380 0 0 {name=l1058 lab=VCTL}
+T {RUNI, RUN_H as seen by the latches and set gates} 930 6420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 6380 0 0 {name=MRIPB w=2u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 6410 0 0 {name=l1061 lab=RIp}
+C {lab_pin.sym} 1180 6380 0 1 {name=l1062 lab=VBP}
+C {lab_pin.sym} 1220 6350 0 0 {name=l1063 lab=VCTL}
+C {lab_pin.sym} 1220 6380 0 0 {name=l1064 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6380 0 0 {name=MRIN w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 6350 0 0 {name=l1066 lab=RUNI}
+C {lab_pin.sym} 1480 6380 0 1 {name=l1067 lab=HOLD}
+C {lab_pin.sym} 1520 6410 0 0 {name=l1068 lab=RIn}
+C {lab_pin.sym} 1520 6380 0 0 {name=l1069 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6640 0 0 {name=MRINB w=1u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6610 0 0 {name=l1071 lab=RIn}
+C {lab_pin.sym} -20 6640 0 1 {name=l1072 lab=VBN}
+C {lab_pin.sym} 20 6670 0 0 {name=l1073 lab=VSS}
+C {lab_pin.sym} 20 6640 0 0 {name=l1074 lab=VSS}
+T {pull-down IU/4 against IU} 30 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 6640 0 0 {name=MRIF w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 6610 0 0 {name=l1077 lab=RUNI}
+C {lab_pin.sym} 280 6640 0 1 {name=l1078 lab=RUNB}
+C {lab_pin.sym} 320 6670 0 0 {name=l1079 lab=VSS}
+C {lab_pin.sym} 320 6640 0 0 {name=l1080 lab=VSS}
+T {RUNI low while RUN_H is low, whatever the bias} 330 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 6640 0 0 {name=MKA w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 6670 0 0 {name=l1083 lab=AA}
+C {lab_pin.sym} 580 6640 0 1 {name=l1084 lab=RUNI}
+C {lab_pin.sym} 620 6610 0 0 {name=l1085 lab=TA}
+C {lab_pin.sym} 620 6640 0 0 {name=l1086 lab=VCTL}
+T {AA at its level for IN = 0 while RUNI is low, so the arm comparator leaves the hold settled} 630 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 6640 0 0 {name=MKF w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 6670 0 0 {name=l1089 lab=AF}
+C {lab_pin.sym} 880 6640 0 1 {name=l1090 lab=RUNI}
+C {lab_pin.sym} 920 6610 0 0 {name=l1091 lab=TF}
+C {lab_pin.sym} 920 6640 0 0 {name=l1092 lab=VCTL}
+T {AF at its level for IN = 0 while RUNI is low} 930 6680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6640 0 0 {name=MKL w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 6610 0 0 {name=l1095 lab=AL}
+C {lab_pin.sym} 1180 6640 0 1 {name=l1096 lab=HOLD}
+C {lab_pin.sym} 1220 6670 0 0 {name=l1097 lab=VSS}
+C {lab_pin.sym} 1220 6640 0 0 {name=l1098 lab=VSS}
+T {AL at its level for IN = 0 while HOLD is high} 1230 6680 0 0 0.2 0.2 {}
