@@ -7,7 +7,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer views harvest test clean
+.PHONY: all netlists sequencer views harvest sequencer-corners crossings test clean
 
 all: netlists sequencer build/sequencer_gl build/sequencer_xspice.sp
 
@@ -46,6 +46,36 @@ views: all
 
 harvest: all
 	signoff sim signoff/harvester.toml harvest --corner tt
+
+# SEQUENCER AT THE OTHER CORNERS
+# CI runs the netlist bench at ss_hot only. This target runs it at the other three
+# corners, about 23 minutes of CPU each, and records its figures, failures too.
+sequencer-corners: all
+	status=0; signoff sim -j 3 signoff/interface.toml sequencer_netlist --corner tt,ss_cold,ff_hot \
+	  --out build/sequencer-corners > build/sequencer-corners.log 2>&1 || status=$$?; \
+	{ echo "# Sequencer netlist at tt, ss_cold and ff_hot"; echo; \
+	  echo "Written by make sequencer-corners from its signoff sim run on the schematic, which exited with status $$status. CI runs the same bench at ss_hot. The lines below are the figures that the bench printed at each corner that finished, then the verdict on each row."; echo; \
+	  echo '```'; grep -E "^(sequencer_netlist [a-z_]+:|row )" build/sequencer-corners.log; echo '```'; } \
+	  > doc/sequencer_corners.md
+
+# CROSSINGS
+# Each block's shortest benches once at the crossings of the specification's
+# ranges, outside CI. The tables keep the rows that those benches measured.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSING_RUNS := "control reference detector halt" "interface level_shift sensor_idle delivery" \
+  "power switch supervisor"
+
+crossings: all
+	@mkdir -p build/crossings
+	{ echo "# Block benches at the crossings"; echo; \
+	  echo "Written by make crossings from signoff sim runs on the schematics, at ss_cold and at the corners of signoff/crossings/corners.toml (ff_hot_low, ss_bcs and ff_wcs). Mismatch samples are left out. Each table gives the worst of the four corners."; \
+	  for run in $(CROSSING_RUNS); do \
+	    set -- $$run; config=$$1; shift; status=0; \
+	    signoff sim -j 2 signoff/crossings/$$config.toml "$$@" --corner $(CROSSING_CORNERS) --samples 0 \
+	      --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=$$?; \
+	    echo; echo "## $$config: $$*"; echo; echo "signoff sim exit status $$status."; echo; \
+	    grep -v "| not measured |" build/crossings/$$config/spec/table.md || exit 1; \
+	  done; } > doc/crossings.md
 
 test: all
 	python3 -m pip install -q -r requirements.txt

@@ -39,5 +39,9 @@ echo "inductor_max_ma = $&inductor_max_ma"
 echo "fault_raised = $&fault_raised"
 echo "pad_low_v = $&pad_low_v"
 echo "pad_over_v = $&pad_over_v"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

@@ -471,5 +471,9 @@ end
 echo "pad_low_v = $&pad_low"
 echo "pad_over_v = $&pad_over"
 echo "diode_ns = $&diode_worst"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

@@ -45,5 +45,9 @@ let pad_low_v = low_worst
 let pad_over_v = over_worst
 echo "pad_low_v = $&pad_low_v"
 echo "pad_over_v = $&pad_over_v"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

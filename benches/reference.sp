@@ -63,5 +63,9 @@ echo "ready_us = $&ready_us"
 echo "ready_edge_ns = $&ready_edge_ns"
 echo "iu_na = $&iu_na"
 echo "ivctl_na = $&ivctl_na"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

@@ -12,16 +12,16 @@ vsupply vdd_core 0 {vdd_core}
 * buffer, the last stage of a clock tree, whose energy is counted with the
 * sequencer's. Driven straight through 200 ohm, CLK stopped the run on a small
 * timestep at a clock edge at ss_cold.
-vclock clock_src 0 pulse(0 {vdd_core} 1.2u 2n 2n 29.25n 62.5n 22)
+vclock clock_src 0 pulse(0 {vdd_core} 0.6u 2n 2n 29.25n 62.5n 18)
 rclock clock_src clock_in 200
 xclock CLK clock_in vdd_core 0 sg13g2_buf_4
 
 * CONTROL INPUTS
-* Reset is released at 100 ns and the clock starts at 1.2 us. The detector is
+* Reset is released at 100 ns and the clock starts at 0.6 us. The detector is
 * released after the reset count and reports a peak, and the charge check then
-* counts 16 clocks with storage not full.
+* counts with storage not full.
 ven en_src 0 pwl(0 0 100n 0 102n {vdd_core})
-vpeak peak_src 0 pwl(0 0 1.6u 0 1.602u {vdd_core})
+vpeak peak_src 0 pwl(0 0 1.0u 0 1.002u {vdd_core})
 ren en_src en 1k
 rpeak peak_src peak 1k
 rsafe safe 0 1k
@@ -66,21 +66,21 @@ cfull full 0 10f
 
 .control
 save v(CLK) v(chg_en) v(det_run) i(vsupply)
-tran 20n 2.6u 0 0.5u
+tran 20n 1.75u 0 0.5u
 let half = vcore/2
 let pcore = -vcore*i(vsupply)
 
 * CLOCKED ENERGY
-* Clocks 3 to 12 of the charge check, edge to edge.
+* Clocks 3 to 8 of the charge check, edge to edge.
 meas tran tcheck when v(chg_en)=$&half rise=1
 let tstart = tcheck + 2*62.5n
-let tend = tstart + 10*62.5n
+let tend = tstart + 6*62.5n
 meas tran ecounting integ pcore from=$&tstart to=$&tend
 
 * STATIC CURRENT
 * after reset, just before the first clock
-meas tran istatic find i(vsupply) at=1.1u
-let clock_pj = 1e12*ecounting/10
+meas tran istatic find i(vsupply) at=0.5u
+let clock_pj = 1e12*ecounting/6
 let static_na = -1e9*istatic
 echo "clock_pj = $&clock_pj"
 echo "static_na = $&static_na"

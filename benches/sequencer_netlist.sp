@@ -3,7 +3,6 @@ Sequencer netlist and its Icarus view through reset, one peak and one positive d
 * outputs carry 10 fF each, an estimate of a level_up input with its wire
 
 * SUPPLIES
-* The transistor netlist has a supply of its own, so its current leaves out the Icarus view's buffers.
 vcore vdd_core 0 {vdd_core}
 vseq vdd_seq 0 {vdd_core}
 .csparam vcore={vdd_core}
@@ -13,8 +12,8 @@ vseq vdd_seq 0 {vdd_core}
 * an XSPICE clock stopped transistor runs at its control node. Rising edges
 * cross half the supply at (k + 1/2) x 62.5 ns, so the middle of every period
 * lies on the 62.5 ns output grid. The first train is the reset count. The
-* second runs from the peak to one clock into HOLD_N, and stops there because
-* the 60 clocks up to the detector release would cost another 35 minutes of CPU.
+* second runs from the peak to the detector release in HOLD_N, where the
+* sequencer drops its clock request.
 vclock_reset clock_reset 0 pulse(0 {vdd_core} 342.75n 2n 2n 29.25n 62.5n 5)
 vclock_run clock_src clock_reset pulse(0 {vdd_core} 1030.25n 2n 2n 29.25n 62.5n 33)
 rclock clock_src clk 200
@@ -86,6 +85,8 @@ cfull_icarus full_icarus 0 10f
 
 * The macro's tolerances are kept because every looser set tried stopped on a
 * small timestep at a clock edge, and default ones let the flops miss clocks.
+* The step is capped at 10 ns, because with 20 ns the ss_cold run stopped at the
+* second clock edge.
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=3e-16 rshunt=1e12 itl4=100
 
 .control
@@ -94,8 +95,8 @@ set xtrtol=7
 save v(clk) v(sax) v(sbx) v(say) v(sby) v(nx) v(ny) v(pbat) v(pinv) v(det_run) v(zcs_az)
 + v(zcs_en) v(chg_en) v(clk_req) v(full) v(sax_icarus) v(sbx_icarus) v(say_icarus)
 + v(sby_icarus) v(nx_icarus) v(ny_icarus) v(pbat_icarus) v(pinv_icarus) v(det_run_icarus)
-+ v(zcs_az_icarus) v(zcs_en_icarus) v(chg_en_icarus) v(clk_req_icarus) v(full_icarus) i(vseq)
-tran 62.5n 3.4u 0 20n
++ v(zcs_az_icarus) v(zcs_en_icarus) v(chg_en_icarus) v(clk_req_icarus) v(full_icarus)
+tran 62.5n 3.4u 0 10n
 let half = vcore/2
 
 * PHASE LENGTHS
@@ -111,10 +112,12 @@ let az_clocks = az_width / 62.5e-9
 let pbat_ns = 1e9 * pbat_width
 let req_in_reset = req_reset gt half
 
-* IDLE CURRENT
-* HOLD_P after the reset count, with the clock stopped
-meas tran idle avg i(vseq) from=750n to=950n
-let idle_vdd_na = -1e9 * idle
+* HOLD_N WITH THE DETECTOR RELEASED
+* In HOLD_N, SAY and NY ground PA through LY, and NX grounds LX.
+let end = length(time) - 1
+let hold_n_reached = (v(say)[end] gt half) and (v(ny)[end] gt half) and (v(nx)[end] gt half)
++ and (v(sax)[end] lt half) and (v(sbx)[end] lt half) and (v(sby)[end] lt half)
++ and (v(det_run)[end] gt half) and (v(clk_req)[end] lt half)
 
 * CLOCK COUNT
 let high = v(clk) gt half
@@ -127,7 +130,7 @@ echo "chg_clocks = $&chg_clocks"
 echo "az_clocks = $&az_clocks"
 echo "pbat_ns = $&pbat_ns"
 echo "req_in_reset = $&req_in_reset"
-echo "idle_vdd_na = $&idle_vdd_na"
+echo "hold_n_reached = $&hold_n_reached"
 echo "clocks = $&clocks"
 
 * VIEW COMPARISON
@@ -157,6 +160,9 @@ end
 echo "compared $&samples output samples"
 
 echo "icarus_mismatches = $&icarus_mismatches"
-rusage totcputime
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

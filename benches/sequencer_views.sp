@@ -133,6 +133,9 @@ wrdata views.txt v(clk) v(en) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) 
 + v(sax_xspice) v(sbx_xspice) v(say_xspice) v(sby_xspice) v(nx_xspice) v(ny_xspice)
 + v(pbat_xspice) v(pinv_xspice) v(det_run_xspice) v(zcs_az_xspice) v(zcs_en_xspice)
 + v(chg_en_xspice) v(clk_req_xspice) v(full_xspice)
-rusage totcputime
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

@@ -83,5 +83,9 @@ echo "safe_h_not_ready_v = $&safe_h_not_ready_v"
 meas tran t_force when v(SAFE_H)=$&half rise=1 from=118u
 meas tran vdd_fall_trip_v find v(VDD) at=t_force
 echo "vdd_fall_trip_v = $&vdd_fall_trip_v"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

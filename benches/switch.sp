@@ -23,7 +23,7 @@ vsax vp sax_b 0
 * SBX
 xsbx_ndrv req_on req_off VCTL VCTL g_sbx_n VCTL 0 gate_driver_x
 xsbx_pdrv req_on req_off g_sbx_p VCTL 0 gate_driver_p
-xsbx V sbx_b g_sbx_n g_sbx_p VCTL 0 switch_sbx
+xsbx V sbx_b g_sbx_n g_sbx_p VSTO 0 switch_sbx
 vsbx vp sbx_b 0
 
 * SAY AND SBY
@@ -106,5 +106,9 @@ tran 10n 2u
 meas tran leak avg i(vsto_off) from=1u to=2u
 let idle_leak_na = leak*1e9
 echo "idle_leak_na = $&idle_leak_na"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

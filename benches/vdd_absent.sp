@@ -16,5 +16,9 @@ let safe_released = safe_final lt 0.1
 echo "storage_ua_vdd_off = $&storage_ua_vdd_off"
 echo "safe_held = $&safe_held"
 echo "safe_released = $&safe_released"
+
+* CPU TIME
+set dol = "$"
+shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
 .endc
 .end

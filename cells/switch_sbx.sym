@@ -25,9 +25,9 @@ T {GN} -55 4 0 0 0.18 0.18 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=GP dir=in sim_pinnumber=4}
 L 4 -80 30 -60 30 {}
 T {GP} -55 24 0 0 0.18 0.18 {}
-B 5 77.5 47.5 82.5 52.5 {name=VCTL dir=inout sim_pinnumber=5}
+B 5 77.5 47.5 82.5 52.5 {name=VSTO dir=inout sim_pinnumber=5}
 L 4 60 50 80 50 {}
-T {VCTL} 55 44 0 1 0.18 0.18 {}
+T {VSTO} 55 44 0 1 0.18 0.18 {}
 B 5 77.5 67.5 82.5 72.5 {name=VSS dir=inout sim_pinnumber=6}
 L 4 60 70 80 70 {}
 T {VSS} 55 64 0 1 0.18 0.18 {}

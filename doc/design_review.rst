@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R8
      - The detector's capacitors see the drain and dump steps and leave its input clamped or charged.
      - breaks the circuit
-     - The input is held at its operating point while the detector is off and released a few clocks into each hold, with the arming cleared.
-     - peak bench, which fires after real drain and dump edges
+     - The input is held at its operating point while the detector is off, and the detector keeps it held for its own timed hold (6.6 to 20.2 us) after RUN_H rises at the start of each hold, with the arming cleared.
+     - peak bench, which fires after real drain and dump edges; detector bench, hold_us at every corner (own row detector_hold)
    * - R9
      - SAX and SBX pass a pad well above ground, where body effect leaves little overdrive.
      - breaks a locked row
@@ -140,7 +140,7 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
    * - T4
      - The detector fires at the start of HOLD_N, and a falling flag that stays high keeps the re-arm path and the clock running.
      - breaks the circuit
-     - Seven PMOS gated by RUN_H hold the detector's latches and comparator output cleared whatever the bias. The detector is released 60 clocks after each transfer. After the first drain a falling flag neither requests the clock nor changes the phase.
+     - Seven PMOS hold the detector's latches and comparator output cleared whatever the bias until the detector's own hold ends after RUN_H rises. After the first drain a falling flag neither requests the clock nor changes the phase.
      - detector bench (power-up case, flags_off_max_v); sequencer testbench (held and repeated falling flags); peak and harvest benches
    * - T5
      - PEAK_H and FALL_H rise during power-up and keep the clock running through SAFE.

@@ -29,7 +29,7 @@ module sequencer (
   // switch and enable pattern, plus to_hold_n where two phases share one, so
   // every output is a flop or one gate whose inputs never move against each
   // other at a clock edge.
-  localparam logic [5:0] SETTLE_LOAD = 6'd60;   // 3.75 us for the pads to settle
+  localparam logic [5:0] SETTLE_LOAD = 6'd1;    // the detector times its own input hold
   localparam logic [5:0] CHECK_LOAD  = 6'd16;
   localparam logic [5:0] RESET_LOAD  = 6'd5;
   localparam logic [3:0] INVEST_MAX  = 4'd12;

@@ -21,8 +21,11 @@ xpbat_drv PBAT_H TRIP_H SAFE_H ny_g say_g sby_g LY PBAT_G VCTL VSS battery_drive
 xpinv_drv PINV_H TRIP_H PBAT_H SAFE_H ny_g say_g sby_g PINV_G VCTL VSS gate_driver_pinv
 
 * SWITCHES
+* SBX's PMOS well sits on storage with PBAT's and PINV's, so its junction
+* leakage (about 110 nA at ff_hot) is a loss of the power path, not a draw on
+* the control line.
 xsax PA LX sax_g VSS switch_sax
-xsbx PB LX sbx_gn sbx_gp VCTL VSS switch_sbx
+xsbx PB LX sbx_gn sbx_gp VSTO VSS switch_sbx
 xsay PA LY say_g VSS switch_say
 xsby PB LY sby_g VSS switch_say
 xnx LX nx_g VSS switch_nx

@@ -30,7 +30,7 @@ module sequencer_tb;
   localparam integer     ANY        = -1;
 
   // CLOCKS FROM HOLD ENTRY TO DETECTOR RELEASE
-  localparam integer     SETTLE_CLOCKS       = 60;
+  localparam integer     SETTLE_CLOCKS       = 1;
   localparam integer     RESET_SETTLE_CLOCKS = 5;
 
   logic       clk = 1'b0;
