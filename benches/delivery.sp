@@ -1,117 +1,186 @@
-Zero-current sensor ending a delivery into storage at 15 mA and 33 mA
+Zero-current sensor ending deliveries of 13.9, 15 and 33 mA drain peaks through the battery switch
 
-.param t0 = 412.5n
+* LEG SETTINGS
+* v_cp sets the drain peak and i_nom the time the delivery may take at most.
+.param tclk=62.5n quarter=38
+.param v_cp=1.0 i_nom=13.9m
 
-* SUPPLIES AND BIAS
-Vctl vctl 0 {vdd}
-Vctl_zcs vctl_zcs 0 {vdd}
-Vsto vsto_src 0 {vdd}
-Iun vctl vbn 10n
-Xun vbn vbn 0 0 sg13_hv_nmos w=1u l=5u ng=1 m=1
-Iup vbp 0 10n
-Xup vbp vbp vctl vctl sg13_hv_pmos w=2u l=5u ng=1 m=1
+* PHASE EDGES
+* NX opens a clock before SBX closes, the sensor is enabled and auto-zeroed
+* for the drain's last four clocks, and PBAT is requested as NX closes. The Y
+* switches open a clock later. PBAT_H falls once the longest delivery at this
+* storage voltage is over, and EN_H a clock after it. Each run stops as PBAT_H
+* falls.
+.param t_break={2*tclk}
+.param t_drain={t_break + tclk}
+.param t_make={t_drain + quarter*tclk}
+.param t_az={t_make - 4*tclk}
+.param t_deliver={t_make + tclk}
+.param t_done={t_deliver + (floor(i_nom*100u/(vdd*tclk)) + 3)*tclk}
+.param t_off={t_done + tclk}
 
-* SEQUENCER COMMANDS
-* zcs_en and zcs_az rise four clocks before the drain ends, zcs_az falls one
-* clock before PBAT is commanded closed.
-Ven en_src 0 PWL(0 0 100n 0 102n {vdd} 2.1u {vdd} 2.102u 0)
-Vaz az_src 0 PWL(0 0 100n 0 102n {vdd} 350n {vdd} 352n 0)
-Vpbat pbat_src 0 PWL(0 0 {t0} 0 {t0 + 2n} {vdd} 2.1u {vdd} 2.102u 0)
-Ren en_src en_h 1k
-Raz az_src az_h 1k
-Rpbat pbat_src pbat_h 1k
+* STORAGE AND CONTROL SUPPLY
+vsto sto_src 0 {vdd}
+rsto sto_src sto 0.5
+csto sto 0 1u
+vpbat_meter sto VSTO 0
+vctl_meter sto VCTL 0
 
-* BATTERY SWITCH DRIVER
-* PBAT closes while PBAT_H is high and TRIP_H is low, through a taper of four.
-.subckt driver pbat_h trip pbat_g vctl
-Xti trip_b trip vctl vctl sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-Xtn trip_b trip 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
-Xnp1 n0 pbat_h vctl vctl sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-Xnp2 n0 trip_b vctl vctl sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-Xnn1 n0 pbat_h nm 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-Xnn2 nm trip_b 0 0 sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-Xp1 n1 n0 vctl vctl sg13_hv_pmos w=6u l=0.5u ng=1 m=1
-Xn1 n1 n0 0 0 sg13_hv_nmos w=3u l=0.6u ng=1 m=1
-Xp2 n2 n1 vctl vctl sg13_hv_pmos w=24u l=0.5u ng=2 m=1
-Xn2 n2 n1 0 0 sg13_hv_nmos w=12u l=0.6u ng=2 m=1
-Xp3 n3 n2 vctl vctl sg13_hv_pmos w=96u l=0.5u ng=8 m=1
-Xn3 n3 n2 0 0 sg13_hv_nmos w=48u l=0.6u ng=4 m=1
-Xp4 pbat_g n3 vctl vctl sg13_hv_pmos w=384u l=0.5u ng=32 m=1
-Xn4 pbat_g n3 0 0 sg13_hv_nmos w=192u l=0.6u ng=16 m=1
-.ends
+* TRANSDUCER AND INDUCTOR
+* The bench drains CP from PB, as in DRAIN_N, because SBX also passes a pad
+* near storage and so reaches the 33 mA peak. PA is the grounded pad.
+cpz PB 0 22n
+cpb PB 0 2p
+.ic v(PB)={v_cp}
+vlmeter LX lx1 0
+lind lx1 lx2 100u
+rind lx2 LY 3.4
 
-* DELIVERY LEG 15: 15m at the start of the delivery
-* The current source stands in for the drain, which leaves the inductor at
-* its peak current. It is released at t0, when PBAT is commanded closed.
-Iforce_15 ly_15 0 PWL(0 15m {t0} 15m {t0 + 2n} 0)
-Rl_15 0 lx_15 3.4
-Vsense_15 lx_15 lxi_15 0
-L_15 lxi_15 ly_15 100u
-Cly_15 ly_15 0 2p
-* wire estimate 2 pF: LY pad, bond wire and inductor
-Rsto_15 vsto_src vsto_15 0.5
-Csto_15 vsto_15 0 1u
-Xpbat_15 ly_15 pbat_g_15 vsto_15 vsto_15 sg13_hv_pmos w=3000u l=0.5u ng=150 m=1
-Cpg_15 pbat_g_15 0 0.2p
-* wire estimate 0.2 pF on the PBAT gate
-Xdriver_15 pbat_h trip_15 pbat_g_15 vctl driver
-Xzcs_15 ly_15 vsto_15 en_h az_h pbat_g_15 trip_15 vbn vbp vctl_zcs 0 zero_current_sensor
-Ctrip_15 trip_15 0 20f
-* wire estimate 20 fF plus the level_down input on TRIP_H
+* DRAIN SWITCHES
+* SBX and NX only set up the drain, so their gates come straight from the
+* bench through 100 ohm, with slow edges where the inductor carries no current.
+vsbxn sbxn_src 0 pwl(0 0 {t_drain} 0 {t_drain + 10n} {vdd})
+vsbxp sbxp_src 0 pwl(0 {vdd} {t_drain} {vdd} {t_drain + 10n} 0)
+vnx nx_src 0 pwl(0 {vdd} {t_break} {vdd} {t_break + 10n} 0 {t_make} 0 {t_make + 2n} {vdd})
+rsbxn sbxn_src sbx_gn 100
+rsbxp sbxp_src sbx_gp 100
+rnx nx_src nx_g 100
+xsbx PB LX sbx_gn sbx_gp VCTL 0 switch_sbx
+xnx LX nx_g 0 switch_nx
 
-* DELIVERY LEG 33: 33m at the start of the delivery
-* The current source stands in for the drain, which leaves the inductor at
-* its peak current. It is released at t0, when PBAT is commanded closed.
-Iforce_33 ly_33 0 PWL(0 33m {t0} 33m {t0 + 2n} 0)
-Rl_33 0 lx_33 3.4
-Vsense_33 lx_33 lxi_33 0
-L_33 lxi_33 ly_33 100u
-Cly_33 ly_33 0 2p
-* wire estimate 2 pF: LY pad, bond wire and inductor
-Rsto_33 vsto_src vsto_33 0.5
-Csto_33 vsto_33 0 1u
-Xpbat_33 ly_33 pbat_g_33 vsto_33 vsto_33 sg13_hv_pmos w=3000u l=0.5u ng=150 m=1
-Cpg_33 pbat_g_33 0 0.2p
-* wire estimate 0.2 pF on the PBAT gate
-Xdriver_33 pbat_h trip_33 pbat_g_33 vctl driver
-Xzcs_33 ly_33 vsto_33 en_h az_h pbat_g_33 trip_33 vbn vbp vctl_zcs 0 zero_current_sensor
-Ctrip_33 trip_33 0 20f
-* wire estimate 20 fF plus the level_down input on TRIP_H
+* REQUESTS
+* Level-shifter outputs behind 1 kohm with 2 ns edges, on the 16 MHz clock.
+vsay say_src 0 pwl(0 {vdd} {t_deliver} {vdd} {t_deliver + 2n} 0)
+vny ny_src 0 pwl(0 {vdd} {t_deliver} {vdd} {t_deliver + 2n} 0 {t_done} 0 {t_done + 2n} {vdd})
+vpbat pbat_src 0 pwl(0 0 {t_make} 0 {t_make + 2n} {vdd} {t_done} {vdd} {t_done + 2n} 0)
+ven en_src 0 pwl(0 0 {t_az} 0 {t_az + 2n} {vdd} {t_off} {vdd} {t_off + 2n} 0)
+vaz az_src 0 pwl(0 0 {t_az} 0 {t_az + 2n} {vdd} {t_make} {vdd} {t_make + 2n} 0)
+vsafe safe_src 0 0
+vsby sby_src 0 0
+vcore core_src 0 {vdd_core}
+rsay say_src SAY_H 1k
+rny ny_src NY_H 1k
+rpbat pbat_src PBAT_H 1k
+ren en_src ZEN_H 1k
+raz az_src AZ_H 1k
+rsafe safe_src SAFE_H 1k
+rsby sby_src sby_g 1k
+rcore core_src VDD 1k
 
-.option method=gear reltol=1e-4
-.save v(vctl) v(pbat_g_15) v(pbat_g_33) v(trip_15) v(trip_33) i(vsense_15) i(vsense_33) i(vctl_zcs)
+* Y SWITCHES AND BATTERY SWITCH
+* As in the power stage. PINV stays open, so its gate is tied to VCTL.
+xsay_drv SAY_H SAFE_H PBAT_G VCTL LY say_g VCTL 0 gate_driver_y
+xny_drv NY_H SAFE_H TRIP_H 0 PBAT_G VCTL ny_g VCTL 0 gate_driver_ny
+xpbat_drv PBAT_H TRIP_H SAFE_H ny_g say_g sby_g LY PBAT_G VCTL 0 battery_driver
+xsay 0 LY say_g 0 switch_say
+xny LY ny_g 0 switch_ny
+xpbat LY VSTO PBAT_G battery_switch
+
+* SENSOR
+* Every pin that can carry supply current has its own meter.
+vzcs_sto VSTO zcs_sto 0
+vzcs_ly LY zcs_ly 0
+vzcs_ctl VCTL zcs_ctl 0
+* The sensor draws nothing from the reference lines, so they are tied off.
+xzcs zcs_ly zcs_sto ZEN_H AZ_H PBAT_G TRIP_H 0 VCTL zcs_ctl 0 zero_current_sensor
+xdone TRIP_H zcs_done VDD 0 level_down
+cdone zcs_done 0 10f
+
+* WIRE LOADS
+cw_say_g say_g 0 100f      $ wire estimate 100 fF
+cw_ny_g ny_g 0 100f        $ wire estimate 100 fF
+cw_pbat_g PBAT_G 0 200f    $ wire estimate 200 fF
+cw_ly LY 0 500f            $ wire estimate 500 fF
+cw_lx LX 0 500f            $ wire estimate 500 fF
+cw_pb PB 0 500f            $ wire estimate 500 fF
+* TRIP_H runs to the PINV driver (its input inverter, about 10 fF) and the shifter
+cw_trip TRIP_H 0 30f
+
+* The default tolerances stopped about one run in three with timestep too small
+* where the inductor current crossed zero through the large switches, and some
+* mismatch samples failed their operating point on cut-off stack nodes.
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1 rshunt=1e12
 
 .control
-tran 0.2n 2.2u
-let half = v(vctl)[0] / 2
-meas tran close_15 when v(pbat_g_15)=$&half fall=1
-meas tran close_33 when v(pbat_g_33)=$&half fall=1
-meas tran open_15 when v(pbat_g_15)=$&half rise=1
-meas tran open_33 when v(pbat_g_33)=$&half rise=1
-meas tran trip_15 when v(trip_15)=$&half rise=1
-meas tran trip_33 when v(trip_33)=$&half rise=1
-meas tran current_15 find i(vsense_15) at=$&open_15
-meas tran current_33 find i(vsense_33) at=$&open_33
-meas tran zcs_on avg i(vctl_zcs) from=110n to=2.09u
-meas tran zcs_off avg i(vctl_zcs) from=30n to=95n
-let residual_15_pct = 100 * abs(current_15) / 15m
-let residual_33_pct = 100 * abs(current_33) / 33m
-let residual_pct = (residual_15_pct + residual_33_pct + abs(residual_15_pct - residual_33_pct)) / 2
-let residual_15_ma = 1e3 * current_15
-let residual_33_ma = 1e3 * current_33
-let trip_delay_ns = 1e9 * ((open_15 - trip_15) + (open_33 - trip_33)) / 2
-let delivery_15_ns = 1e9 * (open_15 - close_15)
-let delivery_33_ns = 1e9 * (open_33 - close_33)
-let zcs_on_ua = -1e6 * zcs_on / 2
-let zcs_off_na = -1e9 * zcs_off / 2
-echo "residual_15_ma = $&residual_15_ma"
-echo "residual_33_ma = $&residual_33_ma"
+save v(PBAT_G) v(TRIP_H) i(vlmeter) i(vzcs_sto) i(vzcs_ly) i(vzcs_ctl)
+
+* LEGS
+* v_cp gives each leg its drain peak within about 0.5% at every corner.
+set legs  = ( p13m9   p15m   p33m   )
+set peaks = ( 13.9e-3 15e-3  33e-3  )
+set v_cps = ( 0.984   1.062  2.35   )
+let tclk = 62.5n
+let quarter = 38
+let v_sto = @vsto[dc]
+let half = v_sto / 2
+let residual_pct = 0
+let peak_error_pct = 0
+let on_ua = 0
+
+foreach k 1 2 3
+  set leg = $legs[$k]
+  let i_nom = $peaks[$k]
+  let v_cp = $v_cps[$k]
+  if v_cp > v_sto
+    let v_cp = v_sto
+  end
+  alterparam v_cp = $&v_cp
+  alterparam i_nom = $&i_nom
+  reset
+
+  * The same edges as the .param table.
+  let t_make = (3 + quarter)*tclk
+  let t_az = t_make - 4*tclk
+  let t_deliver = t_make + tclk
+  let t_done = t_deliver + (floor(i_nom*100u/(v_sto*tclk)) + 3)*tclk
+  tran 2n $&t_done 0 10n
+
+  * CURRENT AT THE OPENING
+  meas tran peak max i(vlmeter)
+  meas tran trip when v(TRIP_H)=$&half rise=1
+  meas tran open when v(PBAT_G)=$&half rise=1
+  meas tran i_trip find i(vlmeter) when v(TRIP_H)=$&half rise=1
+  meas tran i_open find i(vlmeter) when v(PBAT_G)=$&half rise=1
+  let share = 100 * abs(i_open) / peak
+  if share > residual_pct
+    let residual_pct = share
+  end
+  let peak_error = 100 * abs(peak / i_nom - 1)
+  if peak_error > peak_error_pct
+    let peak_error_pct = peak_error
+  end
+
+  * SENSOR SUPPLY CURRENT
+  * Every pin, while enabled from the auto-zero to the end of the delivery.
+  * The disabled current is the sensor_idle bench's.
+  let t_on = t_az + 10n
+  meas tran q_sto integ i(vzcs_sto) from=$&t_on to=$&t_done
+  meas tran q_ly integ i(vzcs_ly) from=$&t_on to=$&t_done
+  meas tran q_ctl integ i(vzcs_ctl) from=$&t_on to=$&t_done
+  let on_now = 1e6 * (q_sto + q_ly + q_ctl) / (t_done - t_on)
+  if on_now > on_ua
+    let on_ua = on_now
+  end
+
+  let peak_ma = 1e3 * peak
+  let trip_ma = 1e3 * i_trip
+  let open_ma = 1e3 * i_open
+  let delay_ns = 1e9 * (open - trip)
+  let ctl_ua = 1e6 * q_ctl / (t_done - t_on)
+  let sto_ua = 1e6 * q_sto / (t_done - t_on)
+  let ly_ua = 1e6 * q_ly / (t_done - t_on)
+  echo "peak_ma_$leg = $&peak_ma"
+  echo "trip_ma_$leg = $&trip_ma"
+  echo "open_ma_$leg = $&open_ma"
+  echo "residual_pct_$leg = $&share"
+  echo "trip_to_open_ns_$leg = $&delay_ns"
+  echo "vctl_ua_$leg = $&ctl_ua"
+  echo "vsto_ua_$leg = $&sto_ua"
+  echo "ly_ua_$leg = $&ly_ua"
+end
+
 echo "residual_pct = $&residual_pct"
-echo "trip_delay_ns = $&trip_delay_ns"
-echo "delivery_15_ns = $&delivery_15_ns"
-echo "delivery_33_ns = $&delivery_33_ns"
-echo "zcs_on_ua = $&zcs_on_ua"
-echo "zcs_off_na = $&zcs_off_na"
-rusage totcputime
+echo "peak_error_pct = $&peak_error_pct"
+echo "zcs_on_ua = $&on_ua"
 .endc
 .end
