@@ -80,10 +80,10 @@ C {lab_pin.sym} 1220 320 0 0 {name=l42 lab=EN_B}
 C {lab_pin.sym} 1260 290 0 0 {name=l43 lab=VCTL}
 C {lab_pin.sym} 1260 320 0 0 {name=l44 lab=VCTL}
 T {enable} 1180 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 320 0 0 {name=RB w=0.5e-6 l=130e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 320 0 0 {name=RB w=0.5e-6 l=340e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 290 0 0 {name=l45 lab=BIAS_R}
 C {lab_pin.sym} 1500 350 0 0 {name=l46 lab=BIAS_N}
-T {about 385 kohm, 4.4 uA at tt} 1440 365 0 0 0.2 0.2 {}
+T {rppd, about 175 kohm: 9.5 uA at tt, rising with VCTL as the inductor slope does} 1440 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 540 0 0 {name=MB4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 510 0 0 {name=l47 lab=BIAS_N}
 C {lab_pin.sym} 180 540 0 0 {name=l48 lab=BIAS_N}
@@ -96,18 +96,18 @@ C {lab_pin.sym} 440 540 0 0 {name=l52 lab=EN_B}
 C {lab_pin.sym} 480 570 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 480 540 0 0 {name=l54 lab=VSS}
 T {off while EN_H is low} 400 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 540 0 0 {name=MR l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 540 0 0 {name=MR l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 570 0 0 {name=l55 lab=SENSE}
 C {lab_pin.sym} 700 540 0 0 {name=l56 lab=PBAT_G}
 C {lab_pin.sym} 740 510 0 0 {name=l57 lab=LY}
 C {lab_pin.sym} 740 540 0 0 {name=l58 lab=VCTL}
-T {replica of PBAT, 1/300 of its width, joins LY only while PBAT is closed} 660 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 540 0 0 {name=MT l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica of PBAT at 1/250 of its width, joins LY only while PBAT is closed} 660 585 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 540 0 0 {name=MT l=0.5u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l59 lab=SENSE}
 C {lab_pin.sym} 960 540 0 0 {name=l60 lab=PBAT_ON}
 C {lab_pin.sym} 1000 510 0 0 {name=l61 lab=VSTO}
 C {lab_pin.sym} 1000 540 0 0 {name=l62 lab=VCTL}
-T {ties SENSE to VSTO while PBAT is open, wide so its drop is a quarter of the replica's} 920 585 0 0 0.2 0.2 {}
+T {ties SENSE to VSTO while PBAT is open; its drop is 10/13 of the replica's, which leaves an early trip of about 58 times the stage current} 920 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 540 0 0 {name=M2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 570 0 0 {name=l63 lab=OUT1}
 C {lab_pin.sym} 1220 540 0 0 {name=l64 lab=HOLD}
@@ -120,34 +120,34 @@ C {lab_pin.sym} 1480 540 0 0 {name=l68 lab=BIAS_N}
 C {lab_pin.sym} 1520 570 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1520 540 0 0 {name=l70 lab=VSS}
 T {as MB4} 1440 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 760 0 0 {name=MAZ l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 760 0 0 {name=MAZ l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 790 0 0 {name=l71 lab=OUT1}
 C {lab_pin.sym} 180 760 0 0 {name=l72 lab=AZ_G}
 C {lab_pin.sym} 220 730 0 0 {name=l73 lab=HOLD}
 C {lab_pin.sym} 220 760 0 0 {name=l74 lab=VCTL}
-T {sampling switch} 140 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 760 0 0 {name=MAZD l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sampling switch, near minimum so its charge on HOLD stays under 0.1 mV except at ff_hot} 140 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 760 0 0 {name=MAZD l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 790 0 0 {name=l75 lab=HOLD}
 C {lab_pin.sym} 440 760 0 0 {name=l76 lab=AZ_GB}
 C {lab_pin.sym} 480 730 0 0 {name=l77 lab=HOLD}
 C {lab_pin.sym} 480 760 0 0 {name=l78 lab=VCTL}
 T {half-size dummy takes back the switch charge} 400 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 760 0 0 {name=CAZ model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 760 0 0 {name=CAZ model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 730 0 0 {name=l79 lab=HOLD}
 C {lab_pin.sym} 720 790 0 0 {name=l80 lab=VSTO}
-T {0.5 pF, holds VSG of M2 against VSTO} 660 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 760 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 pF, holds VSG of M2 against VSTO; the stage current still slews it within the four auto-zero clocks at ss} 660 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 760 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 790 0 0 {name=l81 lab=OUT2}
 C {lab_pin.sym} 960 760 0 0 {name=l82 lab=OUT1}
 C {lab_pin.sym} 1000 730 0 0 {name=l83 lab=VSTO}
 C {lab_pin.sym} 1000 760 0 0 {name=l84 lab=VCTL}
-T {matched to M2 and on VSTO, so it sits at balance after the auto-zero} 920 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 760 0 0 {name=MI3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a quarter of M2 on VSTO, so it sits at balance after the auto-zero and puts little Miller load on OUT1} 920 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 760 0 0 {name=MI3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 730 0 0 {name=l85 lab=OUT2}
 C {lab_pin.sym} 1220 760 0 0 {name=l86 lab=BIAS_N}
 C {lab_pin.sym} 1260 790 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1260 760 0 0 {name=l88 lab=VSS}
-T {as MB4} 1180 805 0 0 0.2 0.2 {}
+T {a quarter of MB4, for M3} 1180 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 760 0 0 {name=MP_o1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 790 0 0 {name=l89 lab=OUT2_B}
 C {lab_pin.sym} 1480 760 0 0 {name=l90 lab=OUT2}
