@@ -27,3 +27,15 @@ HOLD starts each enable at VSTO and must slew by VSG of M2, about 0.8 V, within 
 | ff_hot | +0.34 mA (2.46%) | +0.35 mA (2.32%) | +0.45 mA (1.35%) |
 
 The table gives the inductor current when PBAT opens, and its share of the drain peak (interface/delivery, schematic). Over 20 mismatch seeds at tt the worst leg of each seed gave 0.19 to 1.28%.
+
+The storage voltage was also crossed with the process corners, outside CI (interface/delivery with `--at vdd`, schematic). The worst leg stayed within 1.2%:
+
+| corner and storage | current at the opening, 13.9 mA leg | worst leg |
+| --- | --- | --- |
+| ss_cold at 3.3 V | -0.03 mA | 0.23% |
+| ss_hot at 3.3 V | -0.04 mA | 0.32% |
+| tt at 2.4 V | -0.17 mA | 1.19% |
+| tt at 3.3 V | +0.15 mA | 1.08% |
+| ff_hot at 2.4 V | -0.02 mA | 0.21% |
+
+In the whole macro we ran the harvest bench's two period decks one at a time, outside CI, from the netlist that signoff writes for that bench (schematic). PBAT opened after the first drain with +0.13 mA of 14.18 mA at ff_hot (0.92%, against 15.1% before) and -0.17 mA of 13.93 mA at tt (1.20%, against 3.3%). After the invested drain it was +0.17 mA of 38.4 mA at ff_hot and -0.14 mA of 35.2 mA at tt. The period without investment at ff_hot stopped at 2.436 ms on the first settings, with timestep too small on an HBT of the charge comparator, and finished with the bench's second settings (step cap 1 us). ss_cold and ss_hot were not run in the whole macro.
