@@ -15,7 +15,7 @@ We changed four things:
 - M3 and its load are a quarter of M2 and of the mirror diode. The delay from the static balance to the opening is now 23 ns (ff_hot) to 29 ns (ss_hot), 0.68 to 0.73 mA of inductor current.
 - The sampling switch is 0.6u with a 0.3u dummy, and the hold capacitor is 1 pF. The charge left on HOLD is 0.08 mV at tt, under 0.1 mV at ss and 0.31 mV at ff_hot.
 
-Note that the delay is shortest where VSTO is highest, so the early trip that the four corners need is nearly the same current, 0.68 to 0.73 mA. A bias strictly in proportion to VSTO would not suit them better than the present one. The remaining spread comes from Ib (1.9 to 1) and the switch charge at ff_hot.
+Note that the delay is shortest where VSTO is highest, so the early trip that the four corners need is nearly the same current, 0.68 to 0.73 mA. The remaining spread comes from Ib, which spreads 1.9 to 1 where strict proportion to VSTO would be 1.33 to 1, and from the switch charge at ff_hot.
 
 HOLD starts each enable at VSTO and must slew by VSG of M2, about 0.8 V, within the four auto-zero clocks. At ss it settles only in the last 20 ns, so a larger hold capacitor needs more stage current.
 
