@@ -49,7 +49,7 @@ harvest: all
 
 # SEQUENCER AT THE OTHER CORNERS
 # CI runs the netlist bench at ss_hot only. This target runs it at the other three
-# corners, about 23 minutes of CPU each, and records its figures, failures too.
+# corners, about 11 minutes of CPU each, and records its figures, failures too.
 sequencer-corners: all
 	status=0; signoff sim -j 3 signoff/interface.toml sequencer_netlist --corner tt,ss_cold,ff_hot \
 	  --out build/sequencer-corners > build/sequencer-corners.log 2>&1 || status=$$?; \
@@ -60,7 +60,8 @@ sequencer-corners: all
 
 # CROSSINGS
 # Each block's shortest benches once at the crossings of the specification's
-# ranges, outside CI. The tables keep the rows that those benches measured.
+# ranges, outside CI. The tables keep the rows that those benches measured, and
+# the rows that a run gave no value for are listed below each table.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 CROSSING_RUNS := "control reference detector halt" "interface level_shift sensor_idle delivery" \
   "power switch supervisor"
@@ -75,6 +76,10 @@ crossings: all
 	      --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=$$?; \
 	    echo; echo "## $$config: $$*"; echo; echo "signoff sim exit status $$status."; echo; \
 	    grep -v "| not measured |" build/crossings/$$config/spec/table.md || exit 1; \
+	    if grep -q "^row .* runs gave no value" build/crossings/$$config.log; then \
+	      echo; echo "Rows that a run gave no value for:"; echo; \
+	      grep "^row .* runs gave no value" build/crossings/$$config.log | sed -e 's/^row /- /' -e 's/; see .*$$//'; \
+	    fi; \
 	  done; } > doc/crossings.md
 
 test: all

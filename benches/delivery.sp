@@ -45,7 +45,7 @@ vnx nx_src 0 pwl(0 {vdd} {t_break} {vdd} {t_break + 10n} 0 {t_make} 0 {t_make + 
 rsbxn sbxn_src sbx_gn 100
 rsbxp sbxp_src sbx_gp 100
 rnx nx_src nx_g 100
-xsbx PB LX sbx_gn sbx_gp VCTL 0 switch_sbx
+xsbx PB LX sbx_gn sbx_gp VSTO 0 switch_sbx
 xnx LX nx_g 0 switch_nx
 
 * REQUESTS

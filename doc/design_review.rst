@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - The old halt band reached 3.40 V and depended on the MOS reference's PTAT term.
      - breaks the circuit
-     - Trip band 3.22 to 3.30 V from the delta-VBE current of substrate PNP diodes (1 to 128 units) and a VBE, with one resistor type in the divider.
-     - control configuration, bench halt (trip voltage at every corner). The 20-seed run is not built yet.
+     - Trip band 3.22 to 3.30 V from the delta-VBE current of substrate PNP diodes (1 to 220 units) and a VBE, with rppd alone in the core and the divider.
+     - control configuration, bench halt: trip at every corner (halt_trip) and for 20 mismatch samples at tt, ss_hot and ff_hot (halt_trip_mismatch)
    * - R6
      - INVEST ended by opening PBAT at 128 to 170% of the drain peak.
      - breaks a locked row
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The zero-current window is about one sigma of an untrimmed HV pair, and a fixed early-trip voltage spreads 2:1 over the corners.
      - breaks the circuit in silicon
      - Auto-zero in the last clocks of each drain and a threshold from a scaled replica of PBAT.
-     - interface configuration, bench delivery at every corner. The 20-seed run is not built yet.
+     - interface configuration, bench delivery at every corner (zcs_residual) and for 20 mismatch samples at tt (zcs_residual_seeds)
    * - R8
      - The detector's capacitors see the drain and dump steps and leave its input clamped or charged.
      - breaks the circuit
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - No bench reaches the halt threshold, so a charge comparator that never trips passes.
      - breaks the circuit
      - A halt bench holds the trip to 3.22 to 3.30 V.
-     - control configuration, bench halt at every corner. The mismatch run and a halted period on transistors are not built yet.
+     - control configuration, bench halt at every corner and over 20 mismatch samples at three corners. A halted period on transistors is not run yet.
 
 Review of the first cut
 -----------------------
@@ -217,6 +217,56 @@ The first cut was read at its netlists and its benches were rerun at tt. The row
      - a pending reason is untrue
      - The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives, which take rejected steps back. The pending reasons give what the last run showed.
      - sequencer_views bench (XSPICE against Icarus, 0 mismatches at tt); safety configuration
+
+Review at the corners and over mismatch
+---------------------------------------
+
+A later reading of the first cut ran its blocks at the corners and over 20 mismatch samples. The rows below are those that changed a circuit or a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1, V4
+     - The charge comparator's trip over 20 samples at tt spread with a sigma of about 60 mV, because the offsets of the equalizer pair and mirrors were multiplied by a resistor ratio of 6.5 and a divider of 3.11. A sigma of 12 mV would still spend the half band on mismatch alone, with the VBE corner shift on top.
+     - breaks the circuit
+     - A delta-VBE of 142 mV from 1 to 220 substrate PNP units sets the resistor ratio to 3. Every resistor is rppd in whole units, the mirrors are 2 x 1.5/12 um in strong inversion, the equalizer 4 x 20/4 um and the input pair 4 x 10/4 um, at about 4 uA a branch while enabled. Sigma is 7.0 to 7.3 mV.
+     - control configuration, halt_trip at every corner (3.2506 to 3.2675 V) and halt_trip_mismatch over 20 samples at tt, ss_hot and ff_hot (3.2375 to 3.2806 V)
+   * - B4
+     - The halt bench tied VBN to ground and VBP to VCTL, so the macro's bias draw was missing from its power figures.
+     - measures something else
+     - The bench runs the comparator beside an enabled bias_reference with the bias lines' wire loads. The comparator takes its own current from its delta-VBE core, so VBN and VBP stay unused inside it.
+     - halt bench
+   * - F2
+     - With the real battery switch and driver the sensor opened PBAT with 2 mA of a 14 mA drain still flowing at ff_hot, because its early-trip bias came from an rhigh resistor off VCTL and spread 2.6 to 1 over the corners while the slope VSTO/L moves only 1.33 to 1.
+     - breaks a locked row
+     - The bias is an rppd resistor of about 175 kohm off VCTL, and the early trip comes from a replica of 1/250 of PBAT against a VSTO tie. The comparator's delay fell to 23 to 29 ns, so the corners need nearly the same trip current.
+     - interface configuration, bench delivery (worst leg 0.54% tt to 2.46% ff_hot); harvest bench, zcs_residual at every corner
+   * - B3
+     - The delivery bench used a bare PMOS and its own driver, counted only the VCTL pin and had no leg below 15 mA.
+     - hides a fault
+     - The bench runs battery_switch and battery_driver with the Y switches and their drivers, a real drain through SBX and the inductor at 13.9, 15 and 33 mA, and meters every pin of the sensor.
+     - delivery bench, zcs_residual, zcs_residual_seeds and delivery_peak rows
+   * - B5
+     - The detector bench stopped on a small timestep at ff_hot and in 8 of 20 samples at tt, and one sample raised FALL_H on a rising pad.
+     - stops the run
+     - The bench stepped across the starved stages' edges with a 10 us step cap and the default charge tolerance. It now runs with the whole-macro step control (2 us cap, chgtol 3e-16).
+     - detector bench at every corner, detector_error_mismatch and detector_rise_clean_mismatch over 20 samples at tt
+   * - W7
+     - Each transfer ran about 60 clocks after its end only to release the detector.
+     - costs controller energy and simulated clocks
+     - The detector holds its own input for 6.6 to 20.2 us after RUN_H rises, timed from its bias current, and the sequencer raises DET_RUN on the first clock of each hold.
+     - detector bench, detector_hold; sequencer testbench (one-clock release); harvest bench, clocks printed (206 a period with investment at tt, 321 before)
+   * - W8
+     - The detector fires after the true peak, once the source current has reversed, which costs energy every period.
+     - degrades margin
+     - A design choice. With the new fire level it fires 24 to 148 us after the peak over the 20 samples at tt.
+     - peak bench (peak_error) and harvest bench
 
 Status
 ------

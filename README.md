@@ -19,63 +19,79 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from the clean-clone `.ci/run` of commit f9e5de5, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The block figures come from `signoff sim` or `signoff run` of the named configuration.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from `signoff sim signoff/harvester.toml harvest --corner CORNER` of commit 607d8aa, run by hand at each corner. The block figures come from `signoff sim` or `signoff run` of the named configuration on the same cells.
 
 ### Whole macro
 
-| corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 16.9 nJ | 34.2 nJ | 2.02 | 65.0% | 0.62 uW | 3.3% | -0.11 V | +0.06 V | 1.43 V | 2.43 V |
-| ss_cold | 15.8 nJ | 30.1 nJ | 1.91 | 64.2% | 0.41 uW | 1.9% | -0.11 V | +0.11 V | 1.38 V | 2.34 V |
-| ss_hot | 16.7 nJ | 31.1 nJ | 1.87 | 62.3% | 0.45 uW | 0.44% | -0.11 V | +0.13 V | 1.35 V | 2.34 V |
-| ff_hot | 11.0 nJ | 31.5 nJ | 2.87 | 53.3% | 2.31 uW | 15.1% | -0.11 V | +0.05 V | 1.60 V | 2.61 V |
+| corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak | clocks, INVEST 12 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 17.5 nJ | 35.7 nJ | 2.05 | 63.5% | 0.63 uW | 1.18% | -0.11 V | +0.05 V | 1.52 V | 2.53 V | 206 |
+| ss_cold | 16.4 nJ | 31.2 nJ | 1.91 | 64.5% | 0.42 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.35 V | 207 |
+| ss_hot | 17.3 nJ | 32.2 nJ | 1.86 | 62.6% | 0.45 uW | 2.32% | -0.11 V | +0.13 V | 1.34 V | 2.34 V | 207 |
+| ff_hot | 10.8 nJ | 31.2 nJ | 2.89 | 51.4% | 2.09 uW | 0.94% | -0.11 V | +0.05 V | 1.73 V | 2.72 V | 202 |
 
-Both periods finish on their first settings at every corner. Every pad, LY included, stays within the rails over both periods; the lowest is LX at -0.11 V as DRAIN_N starts, and the highest is LY just after a trip or into DELIVER_N. INVEST is counted from the synchronised trip, so INVEST 12 now holds PINV for about 14.5 clocks, and the precharge and PB peak are higher than with the earlier count. At ff_hot the battery switch opens after the first drain with about 2 mA of a 14 mA peak still flowing, so the zero-current residual is over its 10% bound. This matches the design review's F2, which puts it on the sensor's early-trip current, biased from an rhigh resistor off VCTL; its fix is not built yet. The controller figure is bounded at tt only. At ff_hot it is about 2.3 uW, of which the sequencer's static current (705 nA at 1.32 V, the transistor run) makes about 0.93 uW.
+Both periods finish on their first settings at every corner, except the ff_hot period without investment, which finished on the second (1 us step cap). Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.9 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
 
-In the peak bench 17 of the 20 samples at tt fire within 5% of the true peak (0.005 to 4.89%), and samples 3, 13 and 16 miss at 5.02%, 5.68% and 6.40% (harvester/peak, schematic). Each miss is the first positive hold, which swings only from 0 to 0.94 V, where the detector fired 242 to 274 us after the peak; the invested hold of the same samples stays under 2.4%. The detector has not changed since the CI run of commit 9d750f3, where all 20 samples gave 0.80 to 4.35%, but the power stage ahead of it in the netlist gained devices, which we take to have changed each sample's mismatch draws (not traced). The row stands in signoff/pending. In the startup bench the worse phase settles the reference within 5% in 73.1 us at tt, 102.0 us at ss_cold, 89.2 us at ss_hot and 49.7 us at ff_hot, and the first drain brings 82.0%, 79.0%, 79.4% and 84.5% of CP's energy into storage (worse phase; harvester/startup, schematic).
+The controller is 2.09 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there is 51.4%, 1.4 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
 
-The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist.
+| lever | controller at ff_hot | run |
+| --- | --- | --- |
+| SBX's PMOS well moved from VCTL to VSTO | about -0.35 uW, with no change of net energy, because its junction leakage now leaves storage instead of the control line | operating point of the power stage in HOLD_P (design note on the controller draw at ff_hot) |
+| detector hold in the storage domain, one-clock release | 115 fewer clocks a period, about -0.04 uW | clocks counted by the harvest bench, times 1.16 pJ a clock |
+| longer core devices in the level shifters | core leakage up by 2.7 nA a pair, so not kept | level_shift bench |
+| zero-current sensor biased from rppd, replica of PBAT | sensor 36.0 uA in place of 24.9 uA while enabled | delivery bench |
+
+Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 2.31 uW and 53.3% (CI run of commit 3c8aa75) to 2.09 uW and 51.4%. The efficiency fell because every investment now starts at the current's zero, so the source delivered 1.6 nJ more, while the net energy fell by 0.3 nJ.
+
+What remains is the sequencer's leakage, which the kit's standard cells (one threshold flavour, no power-gating or retention cells) cannot cut by synthesis, and the switches' gate charge at 3.2 V of storage. Both need a change of the plan (a retention or power-gated sequencer, or a lower gate drive), and they stand in signoff/pending with their figures.
+
+In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak, 24 to 148 us after it (harvester/peak, schematic, run by hand with the present detector before SBX's well moved).
+
+The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist. The buffers stand in for the sequencer's output cells, which its transistor run already counts, so the figure is high by about 0.07 uW at ff_hot.
 
 ### Blocks
 
 | figure | limit | value | run and view |
 | --- | --- | --- | --- |
-| detector firing error, one sample | at most 5% | 1.56% tt, 4.50% ss_cold; ff_hot stops on a small timestep | control/detector, schematic |
-| detector flags while RUN_H is low, power-up from zero | | 0.052 V tt | control/detector, schematic |
+| detector firing error, one sample | at most 5% | 0.56% tt, 3.37% ss_cold, 0.94% ss_hot, 0.85% ff_hot | control/detector, schematic |
+| detector firing error, 20 mismatch samples at tt | at most 5% | 0.02 to 1.80% | control/detector, schematic |
+| detector input hold after RUN_H rises | at least 3.75 us | 12.8 tt, 20.2 ss_cold, 12.7 ss_hot, 6.6 ff_hot us | control/detector, schematic |
 | reference settling after enable | at most 200 us | 47.5 tt, 68.8 ss_cold, 63.9 ss_hot, 34.0 ff_hot us | control/reference, schematic |
-| ready flag edge, 10 to 90% | | 1.3 us tt, 0.87 us ff_hot | control/reference, schematic |
-| charge comparator trip | 3.22 to 3.30 V | 3.265 tt, 3.2675 ss_cold, 3.250 ss_hot, 3.270 ff_hot V | control/halt, schematic |
-| disabled zero-current sensor, uic power-up | at most 1 nA | 0.001 tt, 0.14 ff_hot nA | interface/sensor_idle, schematic |
-| zero-current residual at PBAT opening | at most 10% | 2.06% tt to 5.85% ff_hot | interface/delivery, schematic |
+| charge comparator trip | 3.22 to 3.30 V | 3.2591 tt, 3.2647 ss_cold, 3.2675 ss_hot, 3.2506 ff_hot V | control/halt, schematic |
+| charge comparator trip, 20 mismatch samples at tt, ss_hot and ff_hot | 3.22 to 3.30 V | 3.2375 to 3.2806 V, sigma 7.0 to 7.3 mV | control/halt, schematic |
+| disabled zero-current sensor, uic power-up | at most 1 nA | 0.0009 tt, 0.104 ff_hot nA | interface/sensor_idle, schematic |
+| zero-current residual at PBAT opening, worst of 13.9, 15 and 33 mA | at most 10% | 0.54% tt, 1.95% ss_cold, 2.03% ss_hot, 2.46% ff_hot | interface/delivery, schematic |
+| the same, 20 mismatch samples at tt | at most 10% | 0.19 to 1.28% | interface/delivery, schematic |
+| sequencer netlist against its Icarus view | 0 mismatches | 0 at ss_hot; 0 at tt, ss_cold and ff_hot (doc/sequencer_corners.md) | interface/sequencer_netlist, schematic |
 | storage current with VDD absent, 3.3 V | at most 1 uA | 5.19 uA ff_hot (missed) | safety/vdd_absent, schematic |
-| sequencer energy a clock, static current | | 0.80 pJ and 24.3 nA tt, 0.61 pJ and 2.9 nA ss_cold, 0.61 pJ and 10.4 nA ss_hot, 1.17 pJ and 705 nA ff_hot | harvester/harvest (sequencer run), schematic |
+| sequencer energy a clock, static current | static at most 100 nA | 0.79 pJ and 24.9 nA tt, 0.61 pJ and 3.0 nA ss_cold, 0.61 pJ and 10.7 nA ss_hot, 1.16 pJ and 725 nA ff_hot (missed) | harvester/harvest (sequencer run), schematic |
 | pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.13 V to VSTO + 0.26 V at every corner | power/drain, schematic |
 | the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
 | the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
-| LY after a trip, NY path and PINV path | at most VSTO + 0.3 V | VSTO + 0.15 V ss_cold worst, VSTO + 0.04 V | power/drain, schematic |
-| LY into a delivery, 5 to 38 mA | at most VSTO + 0.3 V | VSTO + 0.26 V ss_hot worst (33 mA into DELIVER_N) | power/drain, schematic |
-| dump current when SBX opens | | -0.33 mA tt, -0.20 ss_cold, -0.11 ss_hot, -0.45 ff_hot, towards PB | power/drain, schematic |
 | watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.07 us ss_cold (missed), 2.61 us ss_hot; no value at ff_hot | power/supervisor, schematic |
 | sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 in 75,488 samples tt | interface/sequencer_views |
 
+The drain, supervisor, vdd_absent and sequencer_views figures come from the clean-clone CI run of commit 3c8aa75, before the changes above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
+
 ### CPU time
 
-| bench | CPU | budget | note |
-| --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 30.9 min at tt, 32.0 min at ss_cold, 30.6 min at ss_hot and 28.4 min at ff_hot, every run on its first attempt, in the CI run named above. One INVEST 12 period at tt alone, before the storage-domain commutations: 9.5 min, 38,811 time points (7,558 rejected) and 123,341 Newton iterations, run by hand | about 10 min an INVEST case | the sequencer's transistor run adds about 9 min at each corner; the step control follows starved stages (chgtol 3e-16), and with reltol 1e-3 the same period stopped at 107 us on the charge comparator |
-| startup (two phases side by side) | 12.1 min at tt, 12.9 min at ss_cold, 11.5 min at ss_hot and 12.0 min at ff_hot in the CI run, every run on its first attempt | about 5 min a phase | slightly over budget |
-| peak (one sample) | 56 to 89 s in the CI run | about 90 s a sample | 20 samples at tt |
-| detector | 37 s | | control configuration |
-| reference | 3 s | | control configuration |
-| halt | 33 s | | control configuration |
-| delivery | 39 s | | interface configuration (tt) |
-| sensor_idle | 2.5 s | | interface configuration |
-| sequencer_views | 64 s | | interface configuration (tt) |
-| sequencer_netlist | about 23 min | 5 min limit | times out in CI, see signoff/pending |
-| switch, drain, supervisor | 6 s, 190 to 230 s a corner, 7 s | | power configuration; the drain bench runs 18 transients a corner |
-| vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | | safety configuration |
+CI must finish within 200 minutes of CPU. `.ci/run` prints the total at its end, and each plain bench prints its own as cpu_s.
 
-CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes. Its CPU time is printed at the end of .ci/run. The clean-clone .ci/run of commit f9e5de5 took 49 minutes on 8 cores and 232 minutes of CPU, against 276 minutes for commit 9d750f3, most of it in the harvester configuration's whole-macro runs. That is still over the 200 minutes of CPU that a 2-core machine could finish within CI's 120 minutes.
+| bench | CPU | runs in CI | note |
+| --- | --- | --- | --- |
+| harvest (two periods and the sequencer run, side by side) | 17.2 min tt, 19.3 min ss_cold, 18.5 min ss_hot, 23.9 min ff_hot, by hand | 4 | the ff_hot period without investment ran a second attempt; each includes the sequencer's transistor run of 18 clocks |
+| startup (two phases side by side) | 6.6 min tt, by hand | 4 | |
+| peak (one sample) | 45 to 59 s | 20 | |
+| sequencer_netlist | 10.8 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
+| detector | 40 s | 4 and 20 samples | |
+| halt | 9 to 11 s | 4 and 60 samples | |
+| delivery | 18 s | 4 and 20 samples | |
+| sequencer_views | 64 s | 1 | |
+| drain | 190 to 230 s | 4 | 18 transients a corner |
+| reference, level_shift, sensor_idle, switch, supervisor | under 10 s each | 4 each | |
+| vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | 4 each | |
+
+CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes.
 
 ## Commutations
 
