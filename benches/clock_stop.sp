@@ -11,14 +11,14 @@ sclockstop clk_req_sense 0 trig 0 clock_cut
 .control
 save v(PA) v(PB) v(LX) v(LY) v(VSTO) v(trig) i(vlmeter) v(FAULT)
 alter vinvsel dc = $&vcore
-tran 20n 2.2m 0 5u uic
+tran 20n 2.2m 0 2u uic
 meas tran ttrig when v(trig)=0.5 rise=1
 let tend = ttrig + 100u
 let il = abs(i(vlmeter))
 meas tran ilmax max il from=$&ttrig to=$&tend
 meas tran faultv find v(FAULT) at=$&tend
 let inductor_max_ma = ilmax*1e3
-let fault_raised = faultv > vcore/2
+let fault_raised = faultv gt vcore/2
 let low_worst = 10
 let over_worst = -10
 foreach pad PA PB LX LY

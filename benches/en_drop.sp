@@ -23,7 +23,7 @@ foreach level -15 25
   if $level = 25
     set stop = 4.4m
   end
-  tran 20n $stop 0 5u uic
+  tran 20n $stop 0 2u uic
   meas tran ttrig when v(trig)=0.5 rise=1
   let tend = ttrig + 50u
   foreach pad PA PB LX LY

@@ -12,18 +12,17 @@ vsupply vdd_core 0 {vdd_core}
 * buffer, the last stage of a clock tree, whose energy is counted with the
 * sequencer's. Driven straight through 200 ohm, CLK stopped the run on a small
 * timestep at a clock edge at ss_cold.
-vclock clock_src 0 pulse(0 {vdd_core} 0.6u 2n 2n 29.25n 62.5n 18)
+vclock clock_src 0 pulse(0 {vdd_core} 0.6u 2n 2n 29.25n 62.5n 4)
 rclock clock_src clock_in 200
 xclock CLK clock_in vdd_core 0 sg13g2_buf_4
 
 * CONTROL INPUTS
-* Reset is released at 100 ns and the clock starts at 0.6 us. The detector is
-* released after the reset count and reports a peak, and the charge check then
-* counts with storage not full.
+* Reset is released at 100 ns and the clock starts at 0.6 us. Its four clocks
+* count the reset count down from 5 to 1, which moves the counter as the timed
+* phases of a transfer do.
 ven en_src 0 pwl(0 0 100n 0 102n {vdd_core})
-vpeak peak_src 0 pwl(0 0 1.0u 0 1.002u {vdd_core})
 ren en_src en 1k
-rpeak peak_src peak 1k
+rpeak peak 0 1k
 rsafe safe 0 1k
 rfalling falling 0 1k
 rdone zcs_done 0 1k
@@ -65,22 +64,20 @@ cfull full 0 10f
 .option gmin=1e-12
 
 .control
-save v(CLK) v(chg_en) v(det_run) i(vsupply)
-tran 20n 1.75u 0 0.5u
-let half = vcore/2
+save v(CLK) i(vsupply)
+tran 20n 0.9u 0 0.5u
 let pcore = -vcore*i(vsupply)
 
 * CLOCKED ENERGY
-* Clocks 3 to 8 of the charge check, edge to edge.
-meas tran tcheck when v(chg_en)=$&half rise=1
-let tstart = tcheck + 2*62.5n
-let tend = tstart + 6*62.5n
+* the four clocks of the reset count, from half a period before the first edge
+let tstart = 0.6u - 31.25n
+let tend = tstart + 4*62.5n
 meas tran ecounting integ pcore from=$&tstart to=$&tend
 
 * STATIC CURRENT
 * after reset, just before the first clock
 meas tran istatic find i(vsupply) at=0.5u
-let clock_pj = 1e12*ecounting/6
+let clock_pj = 1e12*ecounting/4
 let static_na = -1e9*istatic
 echo "clock_pj = $&clock_pj"
 echo "static_na = $&static_na"

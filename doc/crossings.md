@@ -41,3 +41,19 @@ signoff sim exit status 1.
 | PBAT with LY at storage | at most 2.5 | 1.7123 | ohm | ss_cold | 1.1707 | 1.7123 | met on the schematic |
 | PINV with LY at storage | at most 6.5 | 4.7563 | ohm | ss_cold | 3.252 | 4.7563 | met on the schematic |
 | off PBAT and PINV with LY at 0 V | at most 100 | 26.561 | nA | ff_hot_low | 0.0052938 | 26.561 | met on the schematic |
+
+Rows that a run gave no value for:
+
+- vctl_current_vdd_off, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- safe_vdd_off, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- safe_released, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- vdd_rise_trip, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- vdd_fall_trip, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- watchdog, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- no_fault_legal, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- safe_on_fault, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- fault_held, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- fault_cleared, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- safe_rearmed, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- safe_not_ready, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
+- supervisor_idle, not measured: 1 of 4 runs gave no value: at ff_hot_low, the measure t_fault found nothing, and other figures rest on it
