@@ -7,7 +7,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer views harvest sequencer-corners crossings test clean
+.PHONY: all netlists sequencer views harvest sequencer-corners detector-seeds crossings test clean
 
 all: netlists sequencer build/sequencer_gl build/sequencer_xspice.sp
 
@@ -57,6 +57,16 @@ sequencer-corners: all
 	  echo "Written by make sequencer-corners from its signoff sim run on the schematic, which exited with status $$status. CI runs the same bench at ss_hot. The lines below are the figures that the bench printed at each corner that finished, then the verdict on each row."; echo; \
 	  echo '```'; grep -E "^(sequencer_netlist [a-z_]+:|row )" build/sequencer-corners.log; echo '```'; } \
 	  > doc/sequencer_corners.md
+
+# DETECTOR OVER MISMATCH
+# The detector bench over 20 samples at tt, outside CI, with its figures recorded.
+detector-seeds: all
+	status=0; signoff sim -j 4 signoff/seeds/detector.toml detector --corner tt \
+	  --out build/detector-seeds > build/detector-seeds.log 2>&1 || status=$$?; \
+	{ echo "# Detector bench over 20 mismatch samples at tt"; echo; \
+	  echo "Written by make detector-seeds from its signoff sim run on the schematic, which exited with status $$status. The lines below are the range of each figure over the samples, then the verdict on each row."; echo; \
+	  echo '```'; grep -E "^(detector tt|row )" build/detector-seeds.log; echo '```'; } \
+	  > doc/detector_seeds.md
 
 # CROSSINGS
 # Each block's shortest benches once at the crossings of the specification's

@@ -256,7 +256,7 @@ A later reading of the first cut ran its blocks at the corners and over 20 misma
      - The detector bench stopped on a small timestep at ff_hot and in 8 of 20 samples at tt, and one sample raised FALL_H on a rising pad.
      - stops the run
      - The bench stepped across the starved stages' edges with a 10 us step cap and the default charge tolerance. It now runs with the whole-macro step control (2 us cap, chgtol 3e-16).
-     - detector bench at every corner, detector_error_mismatch and detector_rise_clean_mismatch over 20 samples at tt
+     - detector bench at every corner; make detector-seeds over 20 samples at tt (0.02 to 1.80%, no false falling flag, doc/detector_seeds.md); peak bench over 20 samples at tt in CI
    * - W7
      - Each transfer ran about 60 clocks after its end only to release the detector.
      - costs controller energy and simulated clocks

@@ -45,6 +45,8 @@ Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 
 
 What remains is the sequencer's leakage, which the kit's standard cells (one threshold flavour, no power-gating or retention cells) cannot cut by synthesis, and the switches' gate charge at 3.2 V of storage. Both need a change of the plan (a retention or power-gated sequencer, or a lower gate drive), and they stand in signoff/pending with their figures.
 
+In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.4 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 83.0%, 79.1%, 79.4% and 81.8% of CP's energy into storage (harvester/startup, schematic, signoff sim of commit 607d8aa, except tt, which was run with the detector change alone). The ff_hot phase 180 finished on its second settings, after its first stopped at 1.59 ms on the charge comparator's substrate PNP.
+
 In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak, 24 to 148 us after it (harvester/peak, schematic, run by hand with the present detector before SBX's well moved).
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist. The buffers stand in for the sequencer's output cells, which its transistor run already counts, so the figure is high by about 0.07 uW at ff_hot.
@@ -54,7 +56,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | figure | limit | value | run and view |
 | --- | --- | --- | --- |
 | detector firing error, one sample | at most 5% | 0.56% tt, 3.37% ss_cold, 0.94% ss_hot, 0.85% ff_hot | control/detector, schematic |
-| detector firing error, 20 mismatch samples at tt | at most 5% | 0.02 to 1.80% | control/detector, schematic |
+| detector firing error, 20 mismatch samples at tt | at most 5% | 0.02 to 1.80%, no false falling flag | make detector-seeds (doc/detector_seeds.md), schematic |
 | detector input hold after RUN_H rises | at least 3.75 us | 12.8 tt, 20.2 ss_cold, 12.7 ss_hot, 6.6 ff_hot us | control/detector, schematic |
 | reference settling after enable | at most 200 us | 47.5 tt, 68.8 ss_cold, 63.9 ss_hot, 34.0 ff_hot us | control/reference, schematic |
 | charge comparator trip | 3.22 to 3.30 V | 3.2591 tt, 3.2647 ss_cold, 3.2675 ss_hot, 3.2506 ff_hot V | control/halt, schematic |
@@ -63,7 +65,8 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | zero-current residual at PBAT opening, worst of 13.9, 15 and 33 mA | at most 10% | 0.54% tt, 1.95% ss_cold, 2.03% ss_hot, 2.46% ff_hot | interface/delivery, schematic |
 | the same, 20 mismatch samples at tt | at most 10% | 0.19 to 1.28% | interface/delivery, schematic |
 | sequencer netlist against its Icarus view | 0 mismatches | 0 at ss_hot; 0 at tt, ss_cold and ff_hot (doc/sequencer_corners.md) | interface/sequencer_netlist, schematic |
-| storage current with VDD absent, 3.3 V | at most 1 uA | 5.19 uA ff_hot (missed) | safety/vdd_absent, schematic |
+| storage current with VDD absent, 3.3 V | at most 1 uA | 5.20 uA ff_hot (missed) | safety/vdd_absent, schematic, signoff run of commit 09dd94d |
+| clock cut in INVEST at ff_hot: inductor current, FAULT, pads | at most 100 mA, raised, -0.3 V to VSTO + 0.3 V | 39.7 mA, raised, -0.015 V to VSTO - 0.016 V | safety/clock_stop, schematic, signoff run of commit 09dd94d |
 | sequencer energy a clock, static current | static at most 100 nA | 0.79 pJ and 24.9 nA tt, 0.61 pJ and 3.0 nA ss_cold, 0.61 pJ and 10.7 nA ss_hot, 1.16 pJ and 725 nA ff_hot (missed) | harvester/harvest (sequencer run), schematic |
 | pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.13 V to VSTO + 0.26 V at every corner | power/drain, schematic |
 | the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
@@ -71,7 +74,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.07 us ss_cold (missed), 2.61 us ss_hot; no value at ff_hot | power/supervisor, schematic |
 | sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 in 75,488 samples tt | interface/sequencer_views |
 
-The drain, supervisor, vdd_absent and sequencer_views figures come from the clean-clone CI run of commit 3c8aa75, before the changes above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
+The drain, supervisor and sequencer_views figures come from the clean-clone CI run of commit 3c8aa75, before the changes above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
 
 ### CPU time
 
@@ -79,8 +82,8 @@ CI must finish within 200 minutes of CPU. `.ci/run` prints the total at its end,
 
 | bench | CPU | runs in CI | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 17.2 min tt, 19.3 min ss_cold, 18.5 min ss_hot, 23.9 min ff_hot, by hand | 4 | the ff_hot period without investment ran a second attempt; each includes the sequencer's transistor run of 18 clocks |
-| startup (two phases side by side) | 6.6 min tt, by hand | 4 | |
+| harvest (two periods and the sequencer run, side by side) | 17.2 min tt, 19.3 min ss_cold, 18.5 min ss_hot, 23.9 min ff_hot, by hand | 4 | the ff_hot period without investment ran a second attempt; each run included the sequencer's transistor run of 18 clocks, which now clocks 4 and costs about 90 s at tt and at ff_hot |
+| startup (two phases side by side) | 6.6 min tt, 8.0 min ss_cold, 7.6 min ss_hot, 9.0 min ff_hot, by hand | 4 | the ff_hot phase 180 ran a second attempt |
 | peak (one sample) | 45 to 59 s | 20 | |
 | sequencer_netlist | 10.8 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
 | detector | 40 s | 4 and 20 samples | |
@@ -89,7 +92,7 @@ CI must finish within 200 minutes of CPU. `.ci/run` prints the total at its end,
 | sequencer_views | 64 s | 1 | |
 | drain | 190 to 230 s | 4 | 18 transients a corner |
 | reference, level_shift, sensor_idle, switch, supervisor | under 10 s each | 4 each | |
-| vdd_absent, en_drop, clock_stop | up to the 5-minute limit each, at ff_hot | 4 each | |
+| vdd_absent, en_drop, clock_stop | under 5 min each | 1 each, at ff_hot | |
 
 CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes.
 
@@ -121,6 +124,8 @@ make views       # compares the XSPICE and Icarus views of the sequencer at tt
 make test        # builds and runs the tests
 ```
 
+Three longer runs are make targets outside CI, each writing its figures, failures too, into doc/: `make sequencer-corners` (the sequencer netlist at tt, ss_cold and ff_hot, doc/sequencer_corners.md), `make detector-seeds` (the detector bench over 20 mismatch samples, doc/detector_seeds.md) and `make crossings` (each block's shortest benches at the crossings of the specification's ranges, doc/crossings.md).
+
 CI runs `bash .ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of the whole run.
 
 ## Ports
@@ -149,4 +154,4 @@ CI runs `bash .ci/run`, which builds everything, runs `make test`, runs `signoff
 | benches/ | ngspice testbenches and the command benches that run the whole macro |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest tests |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the records of the make targets above |

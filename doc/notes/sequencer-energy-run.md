@@ -7,3 +7,5 @@ The harvest bench takes the sequencer's own energy from its transistor netlist a
 - With the pulse source reaching CLK through one kit clock buffer (sg13g2_buf_4) the ss_cold run finished (0.60 pJ a clock at 1.08 V, 2.8 nA static). The buffer's energy is counted with the sequencer's, as the last stage of a clock tree would be.
 
 The stops start at floating stack nodes of the kit's flops, as noted for the netlist bench. The deck sets ngspice's default gmin of 1e-12.
+
+The run later took about 7 minutes of CPU a corner for 18 clocks. It now clocks only the reset count (four clocks, from 5 down to 1) and integrates over those four periods. At tt this gives 0.72 pJ a clock against 0.79 pJ over six clocks of the charge check, and the run costs about 90 s of CPU. Over a period of about 205 clocks the difference is 0.013 nJ.
