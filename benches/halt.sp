@@ -8,10 +8,14 @@
 * pins have their own ammeters, so its current is read apart from the bias reference's.
 * EN_H stays low for 100 us, then rises once for 1 us. The reference's own current is read
 * once it has settled, 50 to 100 us after the enable.
+* The corners at 104 and 108 us only place time points for the current after the enable.
+* With every node held, the comparator settles within a few steps of its falling edge, and
+* the next step could otherwise pass over the whole window.
 vsto vsto 0 {vtest}
 vmeas_sto vsto dut_sto 0
 vmeas_ctl vsto dut_ctl 0
-ven en_src 0 pulse(0 3.4 {tquiet} 2n 2n 1u 1)
+ven en_src 0 pwl(0 0 {tquiet} 0 {tquiet + 2n} 3.4 {tquiet + 1.002u} 3.4 {tquiet + 1.004u} 0
++ {tquiet + 4u} 0 {tquiet + 8u} 0)
 ren en_src en_h 1k
 
 * BIAS REFERENCE

@@ -342,3 +342,27 @@ C {lab_pin.sym} 1520 3150 0 0 {name=l228 lab=VSS}
 C {lab_pin.sym} 1520 3120 0 0 {name=l229 lab=VSS}
 T {substrate PNP diodes: the npn13G2 VBIC model stalled whole-macro runs at nanoamps. Every PNP is a diode to the substrate.} 0 3380 0 0 0.2 0.2 {}
 T {Diode nodes left floating while disabled coupled to -56 mV and stopped the ff_hot run at the next enable edge, so MD1 to MD3 hold them until the kick ends.} 0 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=MCT w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l230 lab=CT}
+C {lab_pin.sym} -20 3640 0 1 {name=l231 lab=ENB}
+C {lab_pin.sym} 20 3670 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 20 3640 0 0 {name=l233 lab=VSS}
+T {tail held at VSS while disabled, smallest hv switch} 30 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3640 0 0 {name=MFH w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3610 0 0 {name=l234 lab=MFm}
+C {lab_pin.sym} 280 3640 0 1 {name=l235 lab=ENB}
+C {lab_pin.sym} 320 3670 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 320 3640 0 0 {name=l237 lab=VSS}
+T {NAND stack node held while disabled, smallest hv switch} 330 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3640 0 0 {name=MCB w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3670 0 0 {name=l238 lab=CB}
+C {lab_pin.sym} 580 3640 0 1 {name=l239 lab=EN_H}
+C {lab_pin.sym} 620 3610 0 0 {name=l240 lab=VCTL}
+C {lab_pin.sym} 620 3640 0 0 {name=l241 lab=VCTL}
+T {off: load gate to VCTL, sized as MCA} 630 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 3640 0 0 {name=MSH w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3670 0 0 {name=l242 lab=SX}
+C {lab_pin.sym} 880 3640 0 1 {name=l243 lab=EN_H}
+C {lab_pin.sym} 920 3610 0 0 {name=l244 lab=VCTL}
+C {lab_pin.sym} 920 3640 0 0 {name=l245 lab=VCTL}
+T {off: kick source to VCTL, smallest hv switch} 930 3680 0 0 0.2 0.2 {}

@@ -21,6 +21,8 @@ Every offset inside the ΔVBE loop reaches the trip multiplied by R2/R1 and by t
 | MC4, MC5 | 2 units of 2u/8u each | load, long for matching |
 | MPT | 4u/0.5u, gate SN | the divider closes when the kick ends, so VD never leads VR |
 | MD1, MD2, MD3 | 1u/0.6u to VSS, gate SN | diode nodes held at VSS while disabled and through the kick |
+| MCT, MFH | 1u/0.6u to VSS, gate ENB | tail and NAND stack node held while disabled |
+| MCB, MSH | 2u/0.5u and 1u/0.5u to VCTL, gate EN_H | load gate and kick source held while disabled |
 
 At tt and 3.26 V the operating point gives ΔVBE = 142.3 mV, VBE3 = 0.774 V and VR = 1.200 V. The divider and the emitter ratio were set on the halt testbench, whose trip lies about 50 mV above the static crossing of VD and VR because VR approaches its final value from above and FULL_H counts only within 0.9 us of EN_H (see the note on the trip's read time).
 
