@@ -366,3 +366,15 @@ C {lab_pin.sym} 880 3640 0 1 {name=l243 lab=EN_H}
 C {lab_pin.sym} 920 3610 0 0 {name=l244 lab=VCTL}
 C {lab_pin.sym} 920 3640 0 0 {name=l245 lab=VCTL}
 T {off: kick source to VCTL, smallest hv switch} 930 3680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3640 0 0 {name=MVD w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3610 0 0 {name=l246 lab=VD}
+C {lab_pin.sym} 1180 3640 0 1 {name=l247 lab=ENB}
+C {lab_pin.sym} 1220 3670 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 1220 3640 0 0 {name=l249 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3640 0 0 {name=MVR w=1u l=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3610 0 0 {name=l250 lab=VR}
+C {lab_pin.sym} 1480 3640 0 1 {name=l251 lab=ENB}
+C {lab_pin.sym} 1520 3670 0 0 {name=l252 lab=VSS}
+C {lab_pin.sym} 1520 3640 0 0 {name=l253 lab=VSS}
+T {input gates pulled down at the falling edge, smallest hv switches} 1230 3680 0 0 0.2 0.2 {}
+T {MCT holds the tail at VSS while disabled. Without MVD and MVR the input pair then conducted from VCTL into MCT until VD and VR had decayed, 3.7 pC at each disable at ff_hot.} 0 3760 0 0 0.2 0.2 {}
