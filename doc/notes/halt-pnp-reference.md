@@ -23,10 +23,11 @@ Every offset inside the ΔVBE loop reaches the trip multiplied by R2/R1 and by t
 | MD1, MD2, MD3 | 1u/0.6u to VSS, gate SN | diode nodes held at VSS while disabled and through the kick |
 | MCT, MFH | 1u/0.6u to VSS, gate ENB | tail and NAND stack node held while disabled |
 | MCB, MSH | 2u/0.5u and 1u/0.5u to VCTL, gate EN_H | load gate and kick source held while disabled |
+| MVD, MVR | 1u/0.6u to VSS, gate ENB | input gates pulled down at the falling edge, so the pair draws nothing into MCT |
 
 At tt and 3.26 V the operating point gives ΔVBE = 142.3 mV, VBE3 = 0.774 V and VR = 1.200 V. The divider and the emitter ratio were set on the halt testbench, whose trip lies about 50 mV above the static crossing of VD and VR because VR approaches its final value from above and FULL_H counts only within 0.9 us of EN_H (see the note on the trip's read time).
 
-VBN and VBP stay on the symbol but are not used inside, because the core restarts from its own kick at every enable. With EN_H low every node of the comparator is held, and it draws 0.23 nA at tt.
+VBN and VBP stay on the symbol but are not used inside, because the core restarts from its own kick at every enable. With EN_H low every node of the comparator is held by a switch (see the note on whole-macro stops that named Q1), and it draws 0.27 nA at tt.
 
 ## Results
 
@@ -34,14 +35,14 @@ Schematic view, halt testbench, `signoff sim signoff/control.toml halt --corner 
 
 | corner | trip_v (V) | ien_ua | qen_pc | ioff_na | quiet_na | bias_na | decide_ns |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.2591 | 19.6 | 23.8 | 0.48 | 0.23 | 20.0 | 757 |
-| ss_cold | 3.2647 | 14.0 | 17.0 | 0.45 | 0.20 | 13.5 | 789 |
-| ss_hot | 3.2675 | 15.5 | 17.2 | 0.50 | 0.22 | 19.9 | 804 |
-| ff_hot | 3.2506 | 25.1 | 31.9 | 0.71 | 0.44 | 35.1 | 718 |
+| tt | 3.2581 | 19.7 | 23.1 | 0.27 | 0.27 | 20.0 | 750 |
+| ss_cold | 3.2647 | 14.0 | 16.4 | 0.24 | 0.24 | 13.5 | 784 |
+| ss_hot | 3.2666 | 15.5 | 16.6 | 0.25 | 0.25 | 19.9 | 798 |
+| ff_hot | 3.2497 | 25.1 | 31.0 | 0.52 | 0.52 | 35.1 | 710 |
 
 The currents are taken at the corner's supply (2.7, 2.4 and 3.2 V), and qen_pc is the charge of one enable, kick included. decide_ns is the delay from EN_H to FULL_H with storage at 3.30 V. A run at tt costs 9 to 11 s of CPU.
 
-The comparator enables twice a period of 3.5 ms, so it averages 36.8 nW at tt (2.7 V) and 58.4 nW at ff_hot (3.2 V). The first PNP version, run on the same testbench, drew 6.6 pC an enable at tt (10.2 nW) and 10.7 pC at ff_hot (19.5 nW), with about the same quiet current. The rise is the price of a core that settles within the enable with matched devices, and it leaves the controller well under its limit at tt.
+The comparator enables twice a period of 3.5 ms, so it averages 35.7 nW at tt (2.7 V) and 56.7 nW at ff_hot (3.2 V). The first PNP version, run on the same testbench, drew 6.6 pC an enable at tt (10.2 nW) and 10.7 pC at ff_hot (19.5 nW), with about the same quiet current. The rise is the price of a core that settles within the enable with matched devices, and it leaves the controller well under its limit at tt.
 
 ## Mismatch
 
@@ -49,8 +50,8 @@ Schematic view, `signoff sim signoff/control.toml halt --corner CORNER --samples
 
 | corner | lowest (V) | highest (V) | mean (V) | σ (mV) |
 | --- | --- | --- | --- | --- |
-| tt | 3.2459 | 3.2722 | 3.2584 | 7.0 |
-| ss_hot | 3.2544 | 3.2806 | 3.2673 | 7.3 |
-| ff_hot | 3.2375 | 3.2637 | 3.2504 | 7.3 |
+| tt | 3.2450 | 3.2713 | 3.2575 | 7.1 |
+| ss_hot | 3.2525 | 3.2797 | 3.2659 | 7.5 |
+| ff_hot | 3.2356 | 3.2628 | 3.2493 | 7.3 |
 
-Every sample trips inside 3.22 to 3.30 V, with 17.5 mV left at the bottom (ff_hot) and 19.4 mV at the top (ss_hot). A DC estimate on the same netlist (static trip from a storage sweep, 20 seeds at tt with one group mismatched at a time) gives 4.0 mV for MP1 and MP2, 3.4 mV for the equalizer pair, 2.8 mV for MP3, 2.0 mV for the input pair, 1.8 mV for the divider, 0.8 mV for R1 and R2 and 0.7 mV for the load, 6.6 mV in quadrature. We take the rest of the 7 mV to come from the decision within the enable.
+Every sample trips inside 3.22 to 3.30 V, with 15.6 mV left at the bottom (ff_hot) and 20.3 mV at the top (ss_hot). A DC estimate on the same netlist (static trip from a storage sweep, 20 seeds at tt with one group mismatched at a time) gives 4.0 mV for MP1 and MP2, 3.4 mV for the equalizer pair, 2.8 mV for MP3, 2.0 mV for the input pair, 1.8 mV for the divider, 0.8 mV for R1 and R2 and 0.7 mV for the load, 6.6 mV in quadrature. We take the rest of the 7 mV to come from the decision within the enable.
