@@ -38,7 +38,7 @@ With the held cell, both decks ran past their stops (schematic, ff_hot, 2 us cap
 | deck | result | CPU |
 | --- | --- | --- |
 | startup, phase 180 | first drain at 1.650 ms, window reached, 86.4% of the peak energy into storage | 226 s |
-| en_drop | stopped at 1.893 ms, in the hold before the second peak, naming Q1 | 73 s |
+| en_drop | stopped at 1.893 ms, in the hold before the first detected peak, naming Q1 | 73 s |
 
 The startup figures equal those of the run without the comparator (86.36% in both). At the en_drop deck's new stop every node of the comparator was again static and held (V1 at 8e-14 V, CT at 82 nV, SX and CB at VCTL). A version without MVD and MVR ran the same deck through 2.6 ms, past the enable's drop at 15 mA near 1.953 ms (220 s of CPU). Because the stops move with the netlist, passing a deck shows only that the held cell does not stop it.
 
