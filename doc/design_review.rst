@@ -235,8 +235,8 @@ A later reading of the first cut ran its blocks at the corners and over 20 misma
    * - F1, V4
      - The charge comparator's trip over 20 samples at tt spread with a sigma of about 60 mV, because the offsets of the equalizer pair and mirrors were multiplied by a resistor ratio of 6.5 and a divider of 3.11. A sigma of 12 mV would still spend the half band on mismatch alone, with the VBE corner shift on top.
      - breaks the circuit
-     - A delta-VBE of 142 mV from 1 to 220 substrate PNP units sets the resistor ratio to 3. Every resistor is rppd in whole units, the mirrors are 2 x 1.5/12 um in strong inversion, the equalizer 4 x 20/4 um and the input pair 4 x 10/4 um, at about 4 uA a branch while enabled. Sigma is 7.0 to 7.3 mV.
-     - control configuration, halt_trip at every corner (3.2506 to 3.2675 V) and halt_trip_mismatch over 20 samples at tt, ss_hot and ff_hot (3.2375 to 3.2806 V)
+     - A delta-VBE of 142 mV from 1 to 220 substrate PNP units sets the resistor ratio to 3. Every resistor is rppd in whole units, the mirrors are 2 x 1.5/12 um in strong inversion, the equalizer 4 x 20/4 um and the input pair 4 x 10/4 um, at about 4 uA a branch while enabled. Sigma is 7.1 to 7.5 mV.
+     - control configuration, halt_trip at every corner (3.2497 to 3.2666 V) and halt_trip_mismatch over 20 samples at tt, ss_hot and ff_hot (3.2356 to 3.2797 V)
    * - B4
      - The halt bench tied VBN to ground and VBP to VCTL, so the macro's bias draw was missing from its power figures.
      - measures something else
@@ -271,4 +271,4 @@ A later reading of the first cut ran its blocks at the corners and over 20 misma
 Status
 ------
 
-The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench finish on their first settings at every corner, and INVEST 8 at tt does too. Every pad, LY included, stays within -0.12 V and VSTO + 0.21 V over both periods at every corner on the schematic. The drain bench takes every commutation in the sequencer's order at every corner. Two of its stress runs, a drain of PA from 2.4 to 2.7 V and 37 mA of investment at ss, still take a pad below -0.3 V and stand in signoff/pending with zcs_residual at ff_hot (15.1%) and peak_error, which three of the 20 mismatch samples now miss in their first hold (5.02 to 6.40%). The block benches for R5, R7, R9, R11 and R14 give figures at every corner. The sequencer testbench covers the R3, S1, T4, V3 and V5 logic in Icarus.
+The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench and both phases of the startup bench finish at every corner, the ff_hot period without investment and the ff_hot startup phase 180 on their second settings. Every pad, LY included, stays within -0.12 V and VSTO + 0.13 V over both harvest periods at every corner, and the sensor opens PBAT within 2.4% of the drain peak. The charge comparator's trip holds over 20 mismatch samples at three corners, and the detector and the sensor hold their rows over 20 samples at tt. The controller at ff_hot (2.09 uW) and the efficiency there (51.4% on the schematics) miss the project's own margins, and the sequencer's leakage at ff_hot its own 100 nA row; all three stand in signoff/pending with the levers tried. The drain bench's two stress runs still take a pad below -0.3 V. The en_drop run at ff_hot stops on the charge comparator's substrate PNP before EN falls. The sequencer testbench covers the R3, S1, T4, V3, V5 and W7 logic in Icarus, and the sequencer netlist matches its Icarus view at all four corners.

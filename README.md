@@ -45,7 +45,7 @@ Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 
 
 What remains is the sequencer's leakage, which the kit's standard cells (one threshold flavour, no power-gating or retention cells) cannot cut by synthesis, and the switches' gate charge at 3.2 V of storage. Both need a change of the plan (a retention or power-gated sequencer, or a lower gate drive), and they stand in signoff/pending with their figures.
 
-In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.4 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 83.0%, 79.1%, 79.4% and 81.8% of CP's energy into storage (harvester/startup, schematic, signoff sim of commit 607d8aa, except tt, which was run with the detector change alone). The ff_hot phase 180 finished on its second settings, after its first stopped at 1.59 ms on the charge comparator's substrate PNP.
+In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.4 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 83.0%, 79.1%, 79.4% and 81.8% of CP's energy into storage (harvester/startup, schematic, signoff sim of commit 607d8aa, except tt, which was run with the detector change alone). The ff_hot phase 180 finished on its second settings, after its first stopped at 1.59 ms. That stop named the charge comparator's substrate PNP, which was static there, and the name was stale (design note on the whole-macro stops named Q1). With the comparator's nodes now held while disabled, the same deck ran to its end on its first settings by hand.
 
 In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak, 24 to 148 us after it (harvester/peak, schematic, run by hand with the present detector before SBX's well moved).
 
@@ -59,8 +59,8 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | detector firing error, 20 mismatch samples at tt | at most 5% | 0.02 to 1.80%, no false falling flag | make detector-seeds (doc/detector_seeds.md), schematic |
 | detector input hold after RUN_H rises | at least 3.75 us | 12.8 tt, 20.2 ss_cold, 12.7 ss_hot, 6.6 ff_hot us | control/detector, schematic |
 | reference settling after enable | at most 200 us | 47.5 tt, 68.8 ss_cold, 63.9 ss_hot, 34.0 ff_hot us | control/reference, schematic |
-| charge comparator trip | 3.22 to 3.30 V | 3.2591 tt, 3.2647 ss_cold, 3.2675 ss_hot, 3.2506 ff_hot V | control/halt, schematic |
-| charge comparator trip, 20 mismatch samples at tt, ss_hot and ff_hot | 3.22 to 3.30 V | 3.2375 to 3.2806 V, sigma 7.0 to 7.3 mV | control/halt, schematic |
+| charge comparator trip | 3.22 to 3.30 V | 3.2581 tt, 3.2647 ss_cold, 3.2666 ss_hot, 3.2497 ff_hot V | control/halt, schematic |
+| charge comparator trip, 20 mismatch samples at tt, ss_hot and ff_hot | 3.22 to 3.30 V | 3.2356 to 3.2797 V, sigma 7.1 to 7.5 mV | control/halt, schematic |
 | disabled zero-current sensor, uic power-up | at most 1 nA | 0.0009 tt, 0.104 ff_hot nA | interface/sensor_idle, schematic |
 | zero-current residual at PBAT opening, worst of 13.9, 15 and 33 mA | at most 10% | 0.54% tt, 1.95% ss_cold, 2.03% ss_hot, 2.46% ff_hot | interface/delivery, schematic |
 | the same, 20 mismatch samples at tt | at most 10% | 0.19 to 1.28% | interface/delivery, schematic |
@@ -86,8 +86,8 @@ CI must finish within 200 minutes of CPU. `.ci/run` prints the total at its end,
 | startup (two phases side by side) | 6.6 min tt, 8.0 min ss_cold, 7.6 min ss_hot, 9.0 min ff_hot, by hand | 4 | the ff_hot phase 180 ran a second attempt |
 | peak (one sample) | 45 to 59 s | 20 | |
 | sequencer_netlist | 10.8 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
-| detector | 40 s | 4 and 20 samples | |
-| halt | 9 to 11 s | 4 and 60 samples | |
+| detector | 40 s | 4 | 20 samples in make detector-seeds |
+| halt | 10 to 12 s | 4 and 60 samples | |
 | delivery | 18 s | 4 and 20 samples | |
 | sequencer_views | 64 s | 1 | |
 | drain | 190 to 230 s | 4 | 18 transients a corner |

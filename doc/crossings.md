@@ -13,7 +13,7 @@ signoff sim exit status 0.
 | FALL_H and no PEAK_H on a pad that falls after release | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | no FALL_H on a pad that rises from a drain released with RUN_H | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | RUN_H rising to the end of the detector's own input hold, against the 60 clocks that the pads need to settle after a transfer | at least 3.75 | 6.5218 | us | ff_hot_low | 6.5218 | 20.18 | met on the schematic |
-| lowest storage voltage that raises FULL_H within one enable | at least 3.22, at most 3.3 | 3.2506 | V | ff_hot_low | 3.2506 | 3.2647 | met on the schematic |
+| lowest storage voltage that raises FULL_H within one enable | at least 3.22, at most 3.3 | 3.2497 | V | ff_hot_low | 3.2497 | 3.2647 | met on the schematic |
 
 ## interface: level_shift sensor_idle delivery
 
