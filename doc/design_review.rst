@@ -271,4 +271,4 @@ A later reading of the first cut ran its blocks at the corners and over 20 misma
 Status
 ------
 
-The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench and both phases of the startup bench finish at every corner, the ff_hot period without investment and the ff_hot startup phase 180 on their second settings. Every pad, LY included, stays within -0.12 V and VSTO + 0.13 V over both harvest periods at every corner, and the sensor opens PBAT within 2.4% of the drain peak. The charge comparator's trip holds over 20 mismatch samples at three corners, and the detector and the sensor hold their rows over 20 samples at tt. The controller at ff_hot (2.09 uW) and the efficiency there (51.4% on the schematics) miss the project's own margins, and the sequencer's leakage at ff_hot its own 100 nA row; all three stand in signoff/pending with the levers tried. The drain bench's two stress runs still take a pad below -0.3 V. The en_drop run at ff_hot stops on the charge comparator's substrate PNP before EN falls. The sequencer testbench covers the R3, S1, T4, V3, V5 and W7 logic in Icarus, and the sequencer netlist matches its Icarus view at all four corners.
+The whole-macro benches run the sequencer's gate-level netlist as XSPICE digital primitives. Both periods of the harvest bench and both phases of the startup bench finish at every corner, the ff_hot invested period and startup phase 0 at ss_cold and ff_hot on their second settings, and the ss_hot sequencer energy run on its third (clean-clone CI run of commit 51d7b88). Every pad, LY included, stays within -0.12 V and VSTO + 0.13 V over both harvest periods at every corner, and the sensor opens PBAT within 2.4% of the drain peak. The charge comparator's trip holds over 20 mismatch samples at three corners, and the detector and the sensor hold their rows over 20 samples at tt. The controller at ff_hot (2.08 uW) and the efficiency there (51.5% on the schematics) miss the project's own margins, and the sequencer's leakage at ff_hot its own 100 nA row; all three stand in signoff/pending with the levers tried. The drain bench's two stress runs still take a pad below -0.3 V. The en_drop run at ff_hot stops on the charge comparator's substrate PNP before EN falls. The sequencer testbench covers the R3, S1, T4, V3, V5 and W7 logic in Icarus, and the sequencer netlist matches its Icarus view at all four corners.

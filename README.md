@@ -19,35 +19,35 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from `signoff sim signoff/harvester.toml harvest --corner CORNER` of commit 607d8aa, run by hand at each corner. The block figures come from `signoff sim` or `signoff run` of the named configuration on the same cells.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from the clean-clone `.ci/run` of commit 51d7b88, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The block figures come from `signoff sim` or `signoff run` of the named configuration on the same cells, by hand where a row says so.
 
 ### Whole macro
 
 | corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak | clocks, INVEST 12 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 17.5 nJ | 35.7 nJ | 2.05 | 63.5% | 0.63 uW | 1.18% | -0.11 V | +0.05 V | 1.52 V | 2.53 V | 206 |
-| ss_cold | 16.4 nJ | 31.2 nJ | 1.91 | 64.5% | 0.42 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.35 V | 207 |
+| ss_cold | 16.4 nJ | 31.3 nJ | 1.91 | 64.5% | 0.41 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.35 V | 207 |
 | ss_hot | 17.3 nJ | 32.2 nJ | 1.86 | 62.6% | 0.45 uW | 2.32% | -0.11 V | +0.13 V | 1.34 V | 2.34 V | 207 |
-| ff_hot | 10.8 nJ | 31.2 nJ | 2.89 | 51.4% | 2.09 uW | 0.94% | -0.11 V | +0.05 V | 1.73 V | 2.72 V | 202 |
+| ff_hot | 10.8 nJ | 31.2 nJ | 2.89 | 51.5% | 2.08 uW | 0.94% | -0.11 V | +0.05 V | 1.73 V | 2.72 V | 202 |
 
-Both periods finish on their first settings at every corner, except the ff_hot period without investment, which finished on the second (1 us step cap). Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.9 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
+Both periods finish on their first settings at every corner, except the ff_hot period with investment, which finished on the second (1 us step cap). The sequencer's energy run at ss_hot stopped at its first clock edge on the first two settings and finished on the third. Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.8 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
 
-The controller is 2.09 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there is 51.4%, 1.4 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
+The controller is 2.08 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there is 51.5%, 1.5 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
 
 | lever | controller at ff_hot | run |
 | --- | --- | --- |
 | SBX's PMOS well moved from VCTL to VSTO | about -0.35 uW, with no change of net energy, because its junction leakage now leaves storage instead of the control line | operating point of the power stage in HOLD_P (design note on the controller draw at ff_hot) |
-| detector hold in the storage domain, one-clock release | 115 fewer clocks a period, about -0.04 uW | clocks counted by the harvest bench, times 1.16 pJ a clock |
+| detector hold in the storage domain, one-clock release | 115 fewer clocks a period, about -0.04 uW | clocks counted by the harvest bench, times about 1.1 pJ a clock |
 | longer core devices in the level shifters | core leakage up by 2.7 nA a pair, so not kept | level_shift bench |
 | zero-current sensor biased from rppd, replica of PBAT | sensor 36.0 uA in place of 24.9 uA while enabled | delivery bench |
 
-Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 2.31 uW and 53.3% (CI run of commit 3c8aa75) to 2.09 uW and 51.4%. The efficiency fell because every investment now starts at the current's zero, so the source delivered 1.6 nJ more, while the net energy fell by 0.3 nJ.
+Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 2.31 uW and 53.3% (CI run of commit 3c8aa75) to 2.08 uW and 51.5%. The efficiency fell because every investment now starts at the current's zero, so the source delivered 1.6 nJ more, while the net energy fell by 0.3 nJ.
 
 What remains is the sequencer's leakage, which the kit's standard cells (one threshold flavour, no power-gating or retention cells) cannot cut by synthesis, and the switches' gate charge at 3.2 V of storage. Both need a change of the plan (a retention or power-gated sequencer, or a lower gate drive), and they stand in signoff/pending with their figures.
 
-In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.4 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 83.0%, 79.1%, 79.4% and 81.8% of CP's energy into storage (harvester/startup, schematic, signoff sim of commit 607d8aa, except tt, which was run with the detector change alone). The ff_hot phase 180 finished on its second settings, after its first stopped at 1.59 ms. That stop named the charge comparator's substrate PNP, which was static there, and the name was stale (design note on the whole-macro stops named Q1). With the comparator's nodes now held while disabled, the same deck ran to its end on its first settings by hand.
+In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.5 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 80.9%, 78.9%, 79.1% and 81.3% of CP's energy into storage. Phase 0 finished on its second settings at ss_cold and ff_hot. The ff_hot stop named the charge comparator's substrate PNP, which was static there, so the name was stale (design note on the whole-macro stops named Q1).
 
-In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak, 24 to 148 us after it (harvester/peak, schematic, run by hand with the present detector before SBX's well moved).
+In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak. A run by hand of the same detector before SBX's well moved fired 24 to 148 us after the peak.
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist. The buffers stand in for the sequencer's output cells, which its transistor run already counts, so the figure is high by about 0.07 uW at ff_hot.
 
@@ -71,28 +71,29 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.13 V to VSTO + 0.26 V at every corner | power/drain, schematic |
 | the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
 | the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
-| watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.07 us ss_cold (missed), 2.61 us ss_hot; no value at ff_hot | power/supervisor, schematic |
-| sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 in 75,488 samples tt | interface/sequencer_views |
+| watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.10 us ss_cold (missed), 2.64 us ss_hot; no value at ff_hot | power/supervisor, schematic, CI run of commit 51d7b88 |
+| sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 at tt | interface/sequencer_views, CI run of commit 51d7b88 |
 
-The drain, supervisor and sequencer_views figures come from the clean-clone CI run of commit 3c8aa75, before the changes above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
+The drain, supervisor, delivery, halt, detector and sequencer rows were also met or missed as listed in the clean-clone CI run of commit 51d7b88, where the drain and supervisor figures are the same as above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
 
 ### CPU time
 
-CI must finish within 200 minutes of CPU. `.ci/run` prints the total at its end, and each plain bench prints its own as cpu_s.
+CI must finish within 200 minutes of CPU. The clean-clone `.ci/run` of commit 51d7b88 took 180.3 minutes of CPU (printed at its end) and 50 minutes on 8 cores. The figures below come from that run, where the bench prints its own CPU time as cpu_s, and from runs by hand where it does not.
 
 | bench | CPU | runs in CI | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 17.2 min tt, 19.3 min ss_cold, 18.5 min ss_hot, 23.9 min ff_hot, by hand | 4 | the ff_hot period without investment ran a second attempt; each run included the sequencer's transistor run of 18 clocks, which now clocks 4 and costs about 90 s at tt and at ff_hot |
-| startup (two phases side by side) | 6.6 min tt, 8.0 min ss_cold, 7.6 min ss_hot, 9.0 min ff_hot, by hand | 4 | the ff_hot phase 180 ran a second attempt |
-| peak (one sample) | 45 to 59 s | 20 | |
-| sequencer_netlist | 10.8 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
-| detector | 40 s | 4 | 20 samples in make detector-seeds |
-| halt | 10 to 12 s | 4 and 60 samples | |
-| delivery | 18 s | 4 and 20 samples | |
-| sequencer_views | 64 s | 1 | |
-| drain | 190 to 230 s | 4 | 18 transients a corner |
-| reference, level_shift, sensor_idle, switch, supervisor | under 10 s each | 4 each | |
-| vdd_absent, en_drop, clock_stop | under 5 min each | 1 each, at ff_hot | |
+| harvest (two periods and the sequencer run, side by side) | 15.1 min tt, 16.4 min ss_cold, 16.5 min ss_hot, 21.7 min ff_hot | 4 | the ff_hot invested period and the ss_hot sequencer run needed further settings; the sequencer run clocks the reset count only, about 90 s |
+| startup (two phases side by side) | 9.6 min tt, 11.0 min ss_cold, 7.7 min ss_hot, 8.7 min ff_hot | 4 | phase 0 needed its second settings at ss_cold and ff_hot |
+| peak (one sample) | 51 to 65 s, 19.2 min for the 20 | 20 | |
+| sequencer_netlist | 12.0 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
+| drain | 105 to 118 s | 4 | 18 transients a corner |
+| halt | 10 to 12 s, by hand | 4 and 60 samples | |
+| detector | 40 s, by hand | 4 | 20 samples in make detector-seeds |
+| delivery | 18 s, by hand | 4 and 20 samples | |
+| sequencer_views | 19 s | 1 | |
+| reference, level_shift, sensor_idle, switch, supervisor | under 5 s each | 4 each | |
+| vdd_absent, clock_stop | 53 s and 209 s, by hand | 1 each, at ff_hot | |
+| en_drop | the 5-minute limit | 1, at ff_hot | its first leg stops at 1.893 ms, and the second does not finish within the limit |
 
 CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes.
 
