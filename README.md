@@ -23,7 +23,7 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 
 ### Whole macro
 
-| corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak | clocks, INVEST 12 |
+| corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency, INVEST 12 | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak | clocks, INVEST 12 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 17.5 nJ | 35.7 nJ | 2.05 | 63.5% | 0.63 uW | 1.18% | -0.11 V | +0.05 V | 1.52 V | 2.53 V | 206 |
 | ss_cold | 16.4 nJ | 31.3 nJ | 1.91 | 64.5% | 0.41 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.35 V | 207 |
@@ -32,7 +32,7 @@ Every figure below comes from a schematic view (no block is drawn yet) and names
 
 Both periods finish on their first settings at every corner, except the ff_hot period with investment, which finished on the second (1 us step cap). The sequencer's energy run at ss_hot stopped at its first clock edge on the first two settings and finished on the third. Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.8 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
 
-The controller is 2.08 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there is 51.5%, 1.5 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
+The controller is 2.08 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there with INVEST 12 is 51.5%, 1.5 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. With investment off the efficiency at ff_hot is 47.9%, under the specification's 50% (10.80 nJ net of 22.52 nJ from the source, `signoff sim` of the harvest bench at ff_hot on commit 873456a, schematic). Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
 
 | lever | controller at ff_hot | run |
 | --- | --- | --- |
@@ -140,9 +140,9 @@ CI runs `bash .ci/run`, which builds everything, runs `make test`, runs `signoff
 | VDD, VSS | supply | core | 1.2 V logic supply and ground |
 | CLK | input | core | 16 MHz, needed only while CLK_REQ is high |
 | CLK_REQ | output | core | clock request |
-| EN | input | core | low resets the sequencer and holds SAFE |
+| EN | input | core | low resets the sequencer and holds SAFE. EN must be low while VSTO and VDD come up, and rise only after both have settled. The reference's start-up is armed while EN is low and started by EN's rising edge, and with EN held high through a slow storage ramp the reference can stay off (it did at all four corners with EN_H tied to a 3 ms ramp of VCTL, bias_reference schematic, run by hand), so the macro holds SAFE and does not harvest. |
 | INVEST[3:0] | input | core | investment time in clocks of 62.5 ns, codes above 12 act as 12, 0 turns investment off |
-| QUARTER[5:0] | input | core | LC quarter period in clocks |
+| QUARTER[5:0] | input | core | LC quarter period in clocks, rounded up: 38 for 22 nF and 100 uH. The dump ends QUARTER - 2 clocks in, and a code one clock short (37 there) lets LX rise above storage at the end of each dump. Codes 0 and 1 are not usable. |
 | FULL, FAULT | output | core | storage at the halt threshold; watchdog trip |
 
 ## Tree
