@@ -20,10 +20,9 @@ xclock CLK clock_in vdd_core 0 sg13g2_buf_4
 * Reset is released at 100 ns and the clock starts at 0.6 us. Its four clocks
 * count the reset count down from 5 to 1, which moves the counter as the timed
 * phases of a transfer do.
-ven en_src 0 pwl(0 0 100n 0 102n {vdd_core})
-ren en_src en 1k
+vsafe safe_src 0 pwl(0 {vdd_core} 100n {vdd_core} 102n 0)
+rsafe safe_src safe 1k
 rpeak peak 0 1k
-rsafe safe 0 1k
 rfalling falling 0 1k
 rdone zcs_done 0 1k
 rfull full_in 0 1k
@@ -40,7 +39,7 @@ rquarter3 quarter3 0 1k
 rquarter4 quarter4 0 1k
 rquarter5 quarter5 vdd_core 1k
 
-xseq vdd_core 0 CLK en safe peak falling zcs_done full_in
+xseq vdd_core 0 CLK safe peak falling zcs_done full_in
 + invest0 invest1 invest2 invest3 quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax sbx say sby nx ny pbat pinv det_run zcs_az zcs_en chg_en CLK_REQ full sequencer
 

@@ -1,19 +1,18 @@
 * sequencer: gate-level netlist in Icarus behind bridges, with kit buffers into the level shifters
-.subckt sequencer_icarus VDD VSS clk en safe peak falling zcs_done full_in invest0 invest1 invest2 invest3
+.subckt sequencer_icarus VDD VSS clk safe peak falling zcs_done full_in invest0 invest1 invest2 invest3
 + quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax sbx say sby nx ny pbat pinv det_run zcs_az zcs_en chg_en clk_req full
 
 * CORE INPUTS
 * One threshold at half the core supply keeps a slow edge from clocking twice.
-ain [clk en safe peak falling zcs_done full_in invest3 invest2 invest1 invest0
+ain [clk safe peak falling zcs_done full_in invest3 invest2 invest1 invest0
 + quarter5 quarter4 quarter3 quarter2 quarter1 quarter0]
-+ [d_clk d_en d_safe d_peak d_falling d_done d_full_in d_invest3 d_invest2 d_invest1 d_invest0
++ [d_clk d_safe d_peak d_falling d_done d_full_in d_invest3 d_invest2 d_invest1 d_invest0
 + d_quarter5 d_quarter4 d_quarter3 d_quarter2 d_quarter1 d_quarter0] core_in
 .model core_in adc_bridge(in_low={vdd_core/2} in_high={vdd_core/2} rise_delay=10p fall_delay=10p)
 
 * flop and gate inputs, about 3 fF each
 cin_clk clk VSS 3f
-cin_en en VSS 3f
 cin_safe safe VSS 3f
 cin_peak peak VSS 3f
 cin_falling falling VSS 3f
@@ -21,7 +20,7 @@ cin_done zcs_done VSS 3f
 cin_full full_in VSS 3f
 
 * GATE-LEVEL NETLIST
-aseq [d_clk d_en d_safe d_peak d_falling d_done d_full_in d_invest3 d_invest2 d_invest1 d_invest0
+aseq [d_clk d_safe d_peak d_falling d_done d_full_in d_invest3 d_invest2 d_invest1 d_invest0
 + d_quarter5 d_quarter4 d_quarter3 d_quarter2 d_quarter1 d_quarter0]
 + [d_sax d_sbx d_say d_sby d_nx d_ny d_pbat d_pinv d_det_run d_zcs_az d_zcs_en d_chg_en
 + d_clk_req d_full] null sequencer_logic

@@ -20,11 +20,9 @@ rclock clock_src clk 200
 
 * CONTROL INPUTS
 * Inputs move with the clock stopped or in the middle of a clock period.
-ven en_src 0 pwl(0 0 100n 0 102n {vdd_core})
 vsafe safe_src 0 pwl(0 {vdd_core} 300n {vdd_core} 302n 0)
 vpeak peak_src 0 pwl(0 0 1000n 0 1002n {vdd_core} 2187.5n {vdd_core} 2189.5n 0)
 vdone done_src 0 pwl(0 0 2687.5n 0 2689.5n {vdd_core} 2875n {vdd_core} 2877n 0)
-ren en_src en 1k
 rsafe safe_src safe 1k
 rpeak peak_src peak 1k
 rdone done_src zcs_done 1k
@@ -45,10 +43,10 @@ rquarter4 quarter4 0 1k
 rquarter5 quarter5 0 1k
 
 * SEQUENCER VIEWS
-xseq vdd_seq 0 clk en safe peak falling zcs_done full_in
+xseq vdd_seq 0 clk safe peak falling zcs_done full_in
 + invest0 invest1 invest2 invest3 quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax sbx say sby nx ny pbat pinv det_run zcs_az zcs_en chg_en clk_req full sequencer
-xseq_icarus vdd_core 0 clk en safe peak falling zcs_done full_in
+xseq_icarus vdd_core 0 clk safe peak falling zcs_done full_in
 + invest0 invest1 invest2 invest3 quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax_icarus sbx_icarus say_icarus sby_icarus nx_icarus ny_icarus pbat_icarus pinv_icarus
 + det_run_icarus zcs_az_icarus zcs_en_icarus chg_en_icarus clk_req_icarus full_icarus sequencer_icarus

@@ -7,7 +7,7 @@ import numpy as np
 
 OUTPUTS = ("sax", "sbx", "say", "sby", "nx", "ny", "pbat", "pinv", "det_run", "zcs_az",
            "zcs_en", "chg_en", "clk_req", "full")
-INPUTS = ("clk", "en", "safe", "peak", "falling", "zcs_done", "full_in", "invest3")
+INPUTS = ("clk", "safe", "peak", "falling", "zcs_done", "full_in", "invest3")
 GRID = 5e-9
 SETTLE = 20e-9          # after an edge of the clock or of any input
 START = 250e-9          # the Icarus view is unknown until the reset edge at 200 ns

@@ -11,11 +11,10 @@ vrequest clk_req_icarus CLK_REQ 0
 .include benches/clock.sp
 
 * RESET
-* EN rises before SAFE, so the reset falls after time zero. d_cosim starts its
-* inputs at 0 without an event, and a reset from time zero never fires there.
-ven en_src 0 pwl(0 0 100n 0 102n {vdd_core})
+* SAFE starts low and rises at 200 ns, so the reset falls after time zero.
+* d_cosim starts its inputs at 0 without an event, and a reset from time zero
+* never fires there.
 vsafe safe_src 0 pwl(0 0 200n 0 202n {vdd_core} 400n {vdd_core} 402n 0)
-ren en_src en 1k
 rsafe safe_src safe 1k
 
 * DETECTOR, SENSOR AND COMPARATOR
@@ -72,11 +71,11 @@ rquarter4 quarter4 0 1k
 rquarter5 quarter5 0 1k
 
 * SEQUENCER VIEWS
-xicarus vdd_core 0 clk en safe peak falling zcs_done full_in
+xicarus vdd_core 0 clk safe peak falling zcs_done full_in
 + invest0 invest1 invest2 invest3 quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax_icarus sbx_icarus say_icarus sby_icarus nx_icarus ny_icarus pbat_icarus pinv_icarus
 + det_run_icarus zcs_az_icarus zcs_en_icarus chg_en_icarus clk_req_icarus full_icarus sequencer_icarus
-xxspice vdd_core 0 clk en safe peak falling zcs_done full_in
+xxspice vdd_core 0 clk safe peak falling zcs_done full_in
 + invest0 invest1 invest2 invest3 quarter0 quarter1 quarter2 quarter3 quarter4 quarter5
 + sax_xspice sbx_xspice say_xspice sby_xspice nx_xspice ny_xspice pbat_xspice pinv_xspice
 + det_run_xspice zcs_az_xspice zcs_en_xspice chg_en_xspice clk_req_xspice full_xspice sequencer_xspice
@@ -116,7 +115,7 @@ cfull_xspice full_xspice 0 10f
 .control
 * XSPICE devices would cut trtol to 1 for the whole run.
 set xtrtol=7
-save v(clk) v(en) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) v(invest3)
+save v(clk) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) v(invest3)
 + v(sax_icarus) v(sbx_icarus) v(say_icarus) v(sby_icarus) v(nx_icarus) v(ny_icarus)
 + v(pbat_icarus) v(pinv_icarus) v(det_run_icarus) v(zcs_az_icarus) v(zcs_en_icarus)
 + v(chg_en_icarus) v(clk_req_icarus) v(full_icarus)
@@ -126,7 +125,7 @@ save v(clk) v(en) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) v(invest3)
 tran 1n 53u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata views.txt v(clk) v(en) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) v(invest3)
+wrdata views.txt v(clk) v(safe) v(peak) v(falling) v(zcs_done) v(full_in) v(invest3)
 + v(sax_icarus) v(sbx_icarus) v(say_icarus) v(sby_icarus) v(nx_icarus) v(ny_icarus)
 + v(pbat_icarus) v(pinv_icarus) v(det_run_icarus) v(zcs_az_icarus) v(zcs_en_icarus)
 + v(chg_en_icarus) v(clk_req_icarus) v(full_icarus)

@@ -1,7 +1,6 @@
 // Phase sequencer of the harvester H-bridge, clocked only while clk_req is high.
 module sequencer (
   input  logic       clk,
-  input  logic       en,
   input  logic       safe,
   input  logic       peak,
   input  logic       falling,
@@ -47,7 +46,7 @@ module sequencer (
   // RESET AND SYNCHRONIZERS
   // The reset is released while the clock is stopped, and the first edge
   // after it only moves count[0] (5 to 4), so no reset synchronizer is needed.
-  assign reset_n = en & ~safe;
+  assign reset_n = ~safe;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

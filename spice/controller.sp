@@ -22,7 +22,7 @@ xdsafe SAFE_H safe VDD VSS level_down
 xdfault FAULT_H FAULT VDD VSS level_down
 
 * SEQUENCER
-xseq VDD VSS CLK EN safe peak falling zcs_done full_in INVEST0 INVEST1 INVEST2 INVEST3
+xseq VDD VSS CLK safe peak falling zcs_done full_in INVEST0 INVEST1 INVEST2 INVEST3
 + QUARTER0 QUARTER1 QUARTER2 QUARTER3 QUARTER4 QUARTER5
 + sax sbx say sby nx ny pbat pinv det_run zcs_az zcs_en chg_en CLK_REQ FULL sequencer
 

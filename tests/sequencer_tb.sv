@@ -34,7 +34,7 @@ module sequencer_tb;
   localparam integer     RESET_SETTLE_CLOCKS = 5;
 
   logic       clk = 1'b0;
-  logic       en, safe;                          // unknown until reset, so reset sees an edge
+  logic       safe;                              // unknown until reset, so reset sees an edge
   logic       peak = 1'b0, falling = 1'b0, zcs_done = 1'b0;
   logic       keep_falling = 1'b0;               // falling flag survives the detector reset
   logic       refire_falling = 1'b0;             // falling flag rises again after each release
@@ -46,7 +46,7 @@ module sequencer_tb;
   logic       det_run, zcs_az, zcs_en, chg_en, clk_req, full;
 
   sequencer dut (
-    .clk, .en, .safe, .peak, .falling, .zcs_done, .full_in, .invest, .quarter,
+    .clk, .safe, .peak, .falling, .zcs_done, .full_in, .invest, .quarter,
     .sax, .sbx, .say, .sby, .nx, .ny, .pbat, .pinv,
     .det_run, .zcs_az, .zcs_en, .chg_en, .clk_req, .full
   );
@@ -85,7 +85,7 @@ module sequencer_tb;
 
   // CLOCK REQUEST IN RESET
   always @(posedge clk_req)
-    if (en !== 1'b1 || safe !== 1'b0) fail("clk_req rose in reset");
+    if (safe !== 1'b0) fail("clk_req rose in reset");
 
   // OUTPUT LOG
   logic [7:0] switches, last_switches;
@@ -254,7 +254,7 @@ module sequencer_tb;
   // SCENARIOS
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    #10 {en, safe} = 2'b01;
+    #10 safe = 1'b1;
     #490;
     if (^{switches, det_run, zcs_az, zcs_en, chg_en, clk_req, full} === 1'bx) begin
       unknown_outputs = unknown_outputs + 1;
@@ -262,7 +262,6 @@ module sequencer_tb;
     end
     if (switches !== HOLD_P || det_run !== 1'b0 || clk_req !== 1'b0) fail("reset state");
 
-    en = 1'b1;
     #300 safe = 1'b0;
     #1;
     if (clk_req !== 1'b1) fail("clk_req not raised by the reset release");

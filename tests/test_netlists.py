@@ -43,7 +43,7 @@ def test_sequencer_ports():
     ports = subckt_ports(netlist, "sequencer")
     assert ports[:3] == ["VDD", "VSS", "clk"]
     assert ports[-2:] == ["clk_req", "full"]
-    assert len(ports) == 33
+    assert len(ports) == 32
 
 
 def test_every_leaf_cell_is_listed():

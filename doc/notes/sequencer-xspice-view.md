@@ -21,7 +21,7 @@ Every gate primitive has 50 ps rise and fall delays, and a cell of two levels ta
 
 ## Comparison with the Icarus view
 
-The sequencer_views bench (interface configuration, `make views`) runs both views on the same inputs. The Icarus view requests the bench clock (benches/clock.sp) and drives small digital models of the detector, the sensor and the comparator. A fire pulse sets the peak or falling flag while DET_RUN is high, and the fall of DET_RUN clears it. ZCS_DONE rises 300 ns after PBAT closes and falls with ZCS_EN, and FULL_IN follows CHG_EN 100 ns late while the storage is full. EN rises at 100 ns and SAFE is high from 200 to 400 ns, so the reset has an edge after time zero.
+The sequencer_views bench (interface configuration, `make views`) runs both views on the same inputs. The Icarus view requests the bench clock (benches/clock.sp) and drives small digital models of the detector, the sensor and the comparator. A fire pulse sets the peak or falling flag while DET_RUN is high, and the fall of DET_RUN clears it. ZCS_DONE rises 300 ns after PBAT closes and falls with ZCS_EN, and FULL_IN follows CHG_EN 100 ns late while the storage is full. SAFE is low at time zero and high from 200 to 400 ns, so the reset has an edge after time zero.
 
 The sequence covers the reset count, a swap on a falling flag, five drains at QUARTER = 6 (INVEST 0, then 12 from 21.5 us), a falling flag after the first drain and one held through a transfer, and a charge check with the storage full that skips its drain. Every output of both views is sampled every 5 ns from 250 ns on, except within 20 ns after an edge of the clock or of any input. A sample counts as a mismatch when the two levels fall on different sides of half the supply, or when either is within 30% of the supply from the midpoint.
 
