@@ -94,7 +94,10 @@ rtrip trip_src TRIP_H 1k
 
 * DUT
 xdut PA PB LX LY VSTO_ps VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G power_stage
++ PBAT_G PINV_G RESET_H ENTRY_DONE_H power_stage
+* the entry cell's outputs drive the supervisor and a core shifter
+creset RESET_H 0 10f
+cdone ENTRY_DONE_H 0 10f
 vsto_pin VSTO_ps VSTO 0
 
 .control

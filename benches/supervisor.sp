@@ -26,9 +26,12 @@ vpbat pbat_src 0 pwl(0 {vhigh} 30u {vhigh} 31u {vdd} 65u {vdd} 65.002u 0 66.3u 0
 rpbat pbat_src PBAT_G 1k
 vpinv pinv_src 0 pwl(0 {vhigh} 30u {vhigh} 31u {vdd})
 rpinv pinv_src PINV_G 1k
+* the entry sequence of the last EN-low spell runs on to 104 us
+vdone done_src 0 pwl(0 {vhigh} 30u {vhigh} 31u {vdd} 92u {vdd} 92.002u 0 104u 0 104.002u {vdd})
+rdone done_src ENTRY_DONE_H 1k
 
 * DUT
-xdut VDD EN_H READY_H PBAT_G PINV_G SAFE_H FAULT_H vbn vbp vctl_dut 0 supervisor
+xdut VDD EN_H READY_H ENTRY_DONE_H PBAT_G PINV_G SAFE_H FAULT_H vbn vbp vctl_dut 0 supervisor
 * driver inputs on SAFE_H, wire estimate 100 fF plus nine inputs of 10 fF
 csafe SAFE_H 0 200f
 cfault FAULT_H 0 20f
@@ -73,9 +76,11 @@ echo "fault_h_held_v = $&fault_h_held_v"
 
 * EN LOW CLEARS THE FAULT
 meas tran fault_h_cleared_v find v(FAULT_H) at=99u
+meas tran safe_h_entry_v find v(SAFE_H) at=103u
 meas tran safe_h_rearm_v find v(SAFE_H) at=108u
 meas tran safe_h_not_ready_v find v(SAFE_H) at=114u
 echo "fault_h_cleared_v = $&fault_h_cleared_v"
+echo "safe_h_entry_v = $&safe_h_entry_v"
 echo "safe_h_rearm_v = $&safe_h_rearm_v"
 echo "safe_h_not_ready_v = $&safe_h_not_ready_v"
 

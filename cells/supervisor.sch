@@ -15,6 +15,7 @@ C {ipin.sym} 0 140 0 0 {name=p8 lab=VBN}
 C {ipin.sym} 0 160 0 0 {name=p9 lab=VBP}
 C {iopin.sym} 0 180 0 0 {name=p10 lab=VCTL}
 C {iopin.sym} 0 200 0 0 {name=p11 lab=VSS}
+C {ipin.sym} 0 220 0 0 {name=p12 lab=ENTRY_DONE_H}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 60 0 0 {name=MP_vdd l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 90 0 0 {name=l0_0 lab=vdd_low}
 C {lab_pin.sym} 180 60 0 0 {name=l0_1 lab=VBP}
@@ -161,7 +162,7 @@ C {lab_pin.sym} 1000 620 0 0 {name=l27_3 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 620 0 0 {name=MN_run0 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 590 0 0 {name=l28_0 lab=run_s0}
 C {lab_pin.sym} 1220 620 0 0 {name=l28_1 lab=fault_b}
-C {lab_pin.sym} 1260 650 0 0 {name=l28_2 lab=VSS}
+C {lab_pin.sym} 1260 650 0 0 {name=l28_2 lab=run_e}
 C {lab_pin.sym} 1260 620 0 0 {name=l28_3 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 620 0 0 {name=MN_run1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 590 0 0 {name=l29_0 lab=run_s1}
@@ -250,3 +251,25 @@ C {lab_pin.sym} 200 1350 0 0 {name=l56_1 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 460 1320 0 0 {name=C_fault_b model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 1290 0 0 {name=l57_0 lab=fault_b}
 C {lab_pin.sym} 460 1350 0 0 {name=l57_1 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1520 0 0 {name=MN_entry l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1490 0 0 {name=l90_0 lab=run_e}
+C {lab_pin.sym} 180 1520 0 0 {name=l90_1 lab=ENTRY_DONE_H}
+C {lab_pin.sym} 220 1550 0 0 {name=l90_2 lab=VSS}
+C {lab_pin.sym} 220 1520 0 0 {name=l90_3 lab=VSS}
+T {SAFE is released only after the entry sequence} 140 1565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1520 0 0 {name=MN_released l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1490 0 0 {name=l91_0 lab=run_e}
+C {lab_pin.sym} 440 1520 0 0 {name=l91_1 lab=safe_b}
+C {lab_pin.sym} 480 1550 0 0 {name=l91_2 lab=VSS}
+C {lab_pin.sym} 480 1520 0 0 {name=l91_3 lab=VSS}
+T {once released, ENTRY_DONE_H falling does not force SAFE again} 400 1565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1520 0 0 {name=MP_entry l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1550 0 0 {name=l92_0 lab=run_p}
+C {lab_pin.sym} 700 1520 0 0 {name=l92_1 lab=ENTRY_DONE_H}
+C {lab_pin.sym} 740 1490 0 0 {name=l92_2 lab=VCTL}
+C {lab_pin.sym} 740 1520 0 0 {name=l92_3 lab=VCTL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1520 0 0 {name=MP_released l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1550 0 0 {name=l93_0 lab=safe}
+C {lab_pin.sym} 960 1520 0 0 {name=l93_1 lab=safe_b}
+C {lab_pin.sym} 1000 1490 0 0 {name=l93_2 lab=run_p}
+C {lab_pin.sym} 1000 1520 0 0 {name=l93_3 lab=VCTL}

@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R2
      - EN falls at the end of INVEST or at the DRAIN_N current peak, and only NY carries the current, so a pad is driven a junction outside the rails.
      - breaks the circuit
-     - SAFE opens PBAT and PINV first, then closes the NMOS halves of SAX and SBX with SAY, SBY, NX and NY, so the current circulates through large switches.
+     - SAFE opens PBAT and PINV first. The grounded pad's switches, NX and NY then close in the order of S2, so the current circulates through large switches.
      - safety configuration, bench en_drop (every pad within -0.3 V and VSTO + 0.3 V)
    * - R3
      - EN rises while the source current is negative, PA is released falling and clamps below ground, and the first peak is lost.
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S2
      - Entering SAFE during a hold closes every bridge switch across the charged transducer, and the grounded pad is driven below ground.
      - breaks the circuit
-     - Not fixed yet. The fix is to keep the grounded pad's switch closed and discharge the free pad through a few kilohms before the other switches close.
-     - not built; listed in signoff/pending
+     - A storage-domain cell latches which pad was grounded when SAFE rose and keeps that pad's switches closed. The free pad is discharged through about 0.9 kohm, and its switches close only once a sensor reports it below about 0.1 V. SAFE is released only after that, and the sequencer is reset from a copy of SAFE that rises after the latch has closed, so EN no longer resets it directly.
+     - power configuration, bench safe_entry (both holds with the free pad at up to 2.6 V, three points of a drain; pads, entry time, final state) and the supervisor bench (SAFE held until the entry is over)
    * - S3
      - VDD dips with EN held high, the sequencer wakes in an arbitrary state and SAFE is released into it.
      - breaks the circuit

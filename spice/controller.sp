@@ -1,12 +1,12 @@
 * controller: reference, comparators, supervisor, level shifters and sequencer
 .subckt controller PA PB LY VSTO VCTL VDD VSS CLK EN INVEST0 INVEST1 INVEST2 INVEST3
 + QUARTER0 QUARTER1 QUARTER2 QUARTER3 QUARTER4 QUARTER5 CLK_REQ FULL FAULT
-+ SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H PBAT_G PINV_G
++ SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H PBAT_G PINV_G RESET_H ENTRY_DONE_H
 
 * BIAS AND SUPERVISION
 xen EN EN_H VDD VCTL VSS level_up
 xref EN_H READY_H VBN VBP VCTL VSS bias_reference
-xsup VDD EN_H READY_H PBAT_G PINV_G SAFE_H FAULT_H VBN VBP VCTL VSS supervisor
+xsup VDD EN_H READY_H ENTRY_DONE_H PBAT_G PINV_G SAFE_H FAULT_H VBN VBP VCTL VSS supervisor
 
 * COMPARATORS
 xdet PA PB RUN_H PEAK_H FALL_H VBN VBP VCTL VSS peak_detector
@@ -18,7 +18,8 @@ xdpeak PEAK_H peak VDD VSS level_down
 xdfall FALL_H falling VDD VSS level_down
 xdtrip TRIP_H zcs_done VDD VSS level_down
 xdfull FULL_H full_in VDD VSS level_down
-xdsafe SAFE_H safe VDD VSS level_down
+* the sequencer is reset from the entry cell's copy of SAFE_H
+xdsafe RESET_H safe VDD VSS level_down
 xdfault FAULT_H FAULT VDD VSS level_down
 
 * SEQUENCER
@@ -44,6 +45,6 @@ xuchg chg_en CHG_H VDD VCTL VSS level_up
 * bias lines run to five blocks, estimated 150 fF each
 cvbn VBN VSS 150f
 cvbp VBP VCTL 150f
-* SAFE_H runs to the nine switch drivers and its core shifter
+* SAFE_H runs across the driver array to the safe-entry cell
 cw_safe SAFE_H VSS 300f    $ wire estimate 300 fF
 .ends controller

@@ -72,6 +72,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
 | the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
 | watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.10 us ss_cold (missed), 2.64 us ss_hot; no value at ff_hot | power/supervisor, schematic, CI run of commit 51d7b88 |
+| SAFE entry in either hold with the free pad charged and at three points of a drain: lowest and highest pad, entry time | -0.3 V to VSTO + 0.3 V, at most 300 us | -0.128 V and VSTO + 0.026 V, 110.7 us tt; -0.113 V and VSTO + 0.011 V, 125.7 us ss_cold; -0.132 V and VSTO - 0.0002 V, 152.9 us ss_hot; -0.146 V and VSTO - 0.278 V, 89.3 us ff_hot | power/safe_entry, schematic, signoff sim by hand |
 | sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 at tt | interface/sequencer_views, CI run of commit 51d7b88 |
 
 The drain, supervisor, delivery, halt, detector and sequencer rows were also met or missed as listed in the clean-clone CI run of commit 51d7b88, where the drain and supervisor figures are the same as above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
@@ -91,6 +92,7 @@ CI must finish within 200 minutes of CPU. The clean-clone `.ci/run` of commit 51
 | detector | 40 s, by hand | 4 | 20 samples in make detector-seeds |
 | delivery | 18 s, by hand | 4 and 20 samples | |
 | sequencer_views | 19 s | 1 | |
+| safe_entry | 114 to 130 s, by hand | 4 | six transients of 310 us a corner |
 | reference, level_shift, sensor_idle, switch, supervisor | under 5 s each | 4 each | |
 | vdd_absent, clock_stop | 53 s and 209 s, by hand | 1 each, at ff_hot | |
 | en_drop | the 5-minute limit | 1, at ff_hot | its first leg stops at 1.893 ms, and the second does not finish within the limit |
@@ -105,6 +107,17 @@ Every change of the bridge is made in the storage domain, inside the switch driv
 - When the zero-current sensor trips, PBAT opens without the clock. After DELIVER_P with INVEST above 0, PINV (requested from the second clock of the delivery) takes LY over at the same trip, and INVEST is counted from the synchronised trip. After DELIVER_N, or DELIVER_P with INVEST 0, NY clamps LY to ground at the trip. Its interlock against PBAT_G and PINV_G sits in its last stage, so NY holds LY while PBAT's gate is still rising.
 - At INVEST into DUMP, SAY and NY are requested a clock before PINV opens, and SAY closes at full strength once LY has swung down. SBX then closes, NX and SAX open a clock later, and the dump runs QUARTER - 2 clocks, so its current still flows towards PB when SBX opens. NX closes a clock after that.
 - The watchdog times PBAT and PINV separately, because the handover at the trip joins their closures.
+
+## Safe state
+
+The supervisor forces SAFE_H while VDD is absent, while EN is low, until the reference is ready, and after a watchdog trip. The safe_entry cell then takes the four pad switches and NX from the sequencer, in the storage domain:
+
+- A latch that is transparent while SAFE_H is low records which pad is grounded (SAY with NY or SAX with NX for PA, SBY with NY or SBX with NX for PB). RESET_H, the copy of SAFE_H that resets the sequencer through its core shifter, rises only after that latch has closed, so the sequencer's reset pattern never reaches the drivers outside SAFE.
+- The grounded pad's two switches close at once. The free pad's X switch opens only once the grounded pad's X gate is high, and NX closes only once the free pad's X gate is low, so the inductor current is caught at LX through the grounded pad and never through a short of the transducer to ground (design note on the order at LX). NY, PBAT and PINV keep their own drivers' SAFE inputs.
+- Both pads are discharged to ground through NMOS switches of about 0.9 kohm. A common-gate sensor on each pad, biased from a long PMOS for as long as a pad is still high, reports the pad below about 0.1 V (75 to 106 mV over the four corners), and only then do the free pad's NMOS halves close.
+- ENTRY_DONE_H rises when both pads have been reported low. SAFE_H is released only after that, with VDD present, EN high and the reference ready, and the sequencer starts in HOLD_P.
+
+With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic).
 
 ## How the whole-macro figures are made
 
@@ -140,7 +153,7 @@ CI runs `bash .ci/run`, which builds everything, runs `make test`, runs `signoff
 | VDD, VSS | supply | core | 1.2 V logic supply and ground |
 | CLK | input | core | 16 MHz, needed only while CLK_REQ is high |
 | CLK_REQ | output | core | clock request |
-| EN | input | core | low resets the sequencer and holds SAFE. EN must be low while VSTO and VDD come up, and rise only after both have settled. The reference's start-up is armed while EN is low and started by EN's rising edge, and with EN held high through a slow storage ramp the reference can stay off (it did at all four corners with EN_H tied to a 3 ms ramp of VCTL, bias_reference schematic, run by hand), so the macro holds SAFE and does not harvest. |
+| EN | input | core | low holds SAFE, which resets the sequencer. EN must be low while VSTO and VDD come up, and rise only after both have settled. The reference's start-up is armed while EN is low and started by EN's rising edge, and with EN held high through a slow storage ramp the reference can stay off (it did at all four corners with EN_H tied to a 3 ms ramp of VCTL, bias_reference schematic, run by hand), so the macro holds SAFE and does not harvest. |
 | INVEST[3:0] | input | core | investment time in clocks of 62.5 ns, codes above 12 act as 12, 0 turns investment off |
 | QUARTER[5:0] | input | core | LC quarter period in clocks, rounded up: 38 for 22 nF and 100 uH. The dump ends QUARTER - 2 clocks in, and a code one clock short (37 there) lets LX rise above storage at the end of each dump. Codes 0 and 1 are not usable. |
 | FULL, FAULT | output | core | storage at the halt threshold; watchdog trip |
