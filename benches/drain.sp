@@ -1,6 +1,6 @@
 drain: drains, deliveries, trips, investment and dump of the bench transducer through the power stage, in the sequencer's phase order
 .include spice/power_stage.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * RUN SETTINGS
 * chain 1 drains PA from HOLD_P, chain 2 drains PB from HOLD_N, and chain 3
@@ -94,9 +94,8 @@ rtrip trip_src TRIP_H 1k
 
 * DUT
 xdut PA PB LX LY VSTO_ps VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G RESET_H ENTRY_DONE_H power_stage
-* the entry cell's outputs drive the supervisor and a core shifter
-creset RESET_H 0 10f
++ PBAT_G PINV_G ENTRY_DONE_H power_stage
+* the supervisor's input
 cdone ENTRY_DONE_H 0 10f
 vsto_pin VSTO_ps VSTO 0
 

@@ -48,22 +48,20 @@ rpbat PBAT_H 0 1k
 rpinv PINV_H 0 1k
 rtrip TRIP_H 0 1k
 rsafe safe_src SAFE_H 1k
-* SAFE_H wire and the controller's shifter
+* SAFE_H wire and the supervisor's input
 csafe SAFE_H 0 300f
-creset RESET_H 0 10f
 cdone ENTRY_DONE_H 0 10f
 
 xdut PA PB LX LY VSTO VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G RESET_H ENTRY_DONE_H power_stage
++ PBAT_G PINV_G ENTRY_DONE_H power_stage
 
 .control
-save v(PA) v(PB) v(LX) v(LY) v(VSTO) v(SAFE_H) v(RESET_H) v(ENTRY_DONE_H) i(vctl)
+save v(PA) v(PB) v(LX) v(LY) v(VSTO) v(SAFE_H) v(ENTRY_DONE_H) i(vctl)
 + v(xdut.sax_g) v(xdut.say_g) v(xdut.sbx_gn) v(xdut.sby_g) v(xdut.nx_g) v(xdut.ny_g)
 let low_worst = 10
 let over_worst = -10
 let entry_worst = 0
 let closed_all = 1
-let reset_late = 1
 
 foreach case 1 2 3 4 5 6
   alterparam case = $case
@@ -108,14 +106,7 @@ foreach case 1 2 3 4 5 6
     end
   end
 
-  * the sequencer's reset must follow the latch, after SAFE_H is past its middle
-  meas tran t_safe_mid when v(SAFE_H)=$&half rise=1
-  meas tran t_reset when v(RESET_H)=$&half rise=1
-  let reset_lag_ns = (t_reset - t_safe_mid)*1e9
-  if reset_lag_ns < 0.2
-    let reset_late = 0
-  end
-  echo "case $case: SAFE at $&tsafe, entry over after $&entry_us us, RESET_H $&reset_lag_ns ns after SAFE_H, lowest pad so far $&low_worst, highest above storage $&over_worst"
+  echo "case $case: SAFE at $&tsafe, entry over after $&entry_us us, lowest pad so far $&low_worst, highest above storage $&over_worst"
 end
 
 let pad_low_v = low_worst
@@ -125,7 +116,6 @@ echo "pad_low_v = $&pad_low_v"
 echo "pad_over_v = $&pad_over_v"
 echo "entry_us = $&entry_us_max"
 echo "closed_all = $&closed_all"
-echo "reset_after_latch = $&reset_late"
 
 * CPU TIME
 set dol = "$"

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S2
      - Entering SAFE during a hold closes every bridge switch across the charged transducer, and the grounded pad is driven below ground.
      - breaks the circuit
-     - A storage-domain cell latches which pad was grounded when SAFE rose and keeps that pad's switches closed. The free pad is discharged through about 0.9 kohm, and its switches close only once a sensor reports it below about 0.1 V. SAFE is released only after that, and the sequencer is reset from a copy of SAFE that rises after the latch has closed, so EN no longer resets it directly.
+     - A storage-domain cell reads from the switch gates which pad is grounded and keeps that pad's switches closed. The free pad is discharged through about 0.9 kohm, and its switches close only once a sensor reports it below about 0.1 V. SAFE is released only after that. The sequencer is reset by SAFE alone, and EN acts on it only through SAFE.
      - power configuration, bench safe_entry (both holds with the free pad at up to 2.6 V, three points of a drain; pads, entry time, final state) and the supervisor bench (SAFE held until the entry is over)
    * - S3
      - VDD dips with EN held high, the sequencer wakes in an arbitrary state and SAFE is released into it.

@@ -1,7 +1,7 @@
 * controller: reference, comparators, supervisor, level shifters and sequencer
 .subckt controller PA PB LY VSTO VCTL VDD VSS CLK EN INVEST0 INVEST1 INVEST2 INVEST3
 + QUARTER0 QUARTER1 QUARTER2 QUARTER3 QUARTER4 QUARTER5 CLK_REQ FULL FAULT
-+ SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H PBAT_G PINV_G RESET_H ENTRY_DONE_H
++ SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H
 
 * BIAS AND SUPERVISION
 xen EN EN_H VDD VCTL VSS level_up
@@ -18,8 +18,7 @@ xdpeak PEAK_H peak VDD VSS level_down
 xdfall FALL_H falling VDD VSS level_down
 xdtrip TRIP_H zcs_done VDD VSS level_down
 xdfull FULL_H full_in VDD VSS level_down
-* the sequencer is reset from the entry cell's copy of SAFE_H
-xdsafe RESET_H safe VDD VSS level_down
+xdsafe SAFE_H safe VDD VSS level_down
 xdfault FAULT_H FAULT VDD VSS level_down
 
 * SEQUENCER

@@ -1,28 +1,25 @@
 .subckt power_stage PA PB LX LY VSTO VCTL VSS SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H
-+ SAFE_H TRIP_H PBAT_G PINV_G RESET_H ENTRY_DONE_H
++ SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H
 
 * SAFE ENTRY
-* Under SAFE the pad switches follow the entry cell, not the sequencer: the
-* grounded pad's switches stay closed and the free pad's close only after its
-* soft discharge. The sequencer is reset from RESET_H, which rises only after
-* the entry cell has latched which pad was grounded.
-xentry SAFE_H SAX_H SBX_H SAY_H SBY_H NX_H NY_H PA PB sax_g sbx_gn sax_req sbx_req say_req sby_req nx_req
-+ ny_req RESET_H ENTRY_DONE_H VCTL VSS safe_entry
+* Under SAFE the pad switches and NX follow the entry cell, not the sequencer.
+* The grounded pad's switches stay closed, the free pad's close only after its
+* soft discharge, and NX waits for the free pad's X switch to open.
+xentry SAFE_H SAX_H SBX_H SAY_H SBY_H NX_H PA PB sax_g sbx_gn say_g sby_g nx_g ny_g
++ sax_req sbx_req say_req sby_req nx_req ENTRY_DONE_H VCTL VSS safe_entry
 
 * DRIVERS
-* Every bridge request but PBAT's and PINV's passes through the entry cell, so
-* their edges keep their relative timing. The pad switches' and NX's SAFE
-* inputs are tied low, and NY closes under SAFE once PBAT and PINV are open.
-* SAY and SBY close at full strength only once LY has swung down, which ends
-* the gap into DUMP, and otherwise slowly once PBAT and PINV are open. NY
-* clamps LY on TRIP_H unless PINV takes LY over.
+* The pad switches' and NX's SAFE inputs are tied low, and NY closes under SAFE
+* once PBAT and PINV are open. SAY and SBY close at full strength only once LY
+* has swung down, which ends the gap into DUMP, and otherwise slowly once PBAT
+* and PINV are open. NY clamps LY on TRIP_H unless PINV takes LY over.
 xsax_drv sax_req VSS PBAT_G PINV_G sax_g VCTL VSS gate_driver_x
 xsbx_ndrv sbx_req VSS PBAT_G PINV_G sbx_gn VCTL VSS gate_driver_x
 xsbx_pdrv sbx_req SAFE_H sbx_gp VCTL VSS gate_driver_p
 xnx_drv nx_req VSS PBAT_G PINV_G nx_g VCTL VSS gate_driver_x
 xsay_drv say_req VSS PBAT_G PINV_G LY say_g VCTL VSS gate_driver_y
 xsby_drv sby_req VSS PBAT_G PINV_G LY sby_g VCTL VSS gate_driver_y
-xny_drv ny_req SAFE_H TRIP_H PINV_H PBAT_G PINV_G ny_g VCTL VSS gate_driver_ny
+xny_drv NY_H SAFE_H TRIP_H PINV_H PBAT_G PINV_G ny_g VCTL VSS gate_driver_ny
 
 * PBAT closes at full strength only once LY has swung up, which ends the gap
 * into each delivery, and otherwise slowly once NY, SAY and SBY gates are low.

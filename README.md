@@ -110,12 +110,12 @@ Every change of the bridge is made in the storage domain, inside the switch driv
 
 ## Safe state
 
-The supervisor forces SAFE_H while VDD is absent, while EN is low, until the reference is ready, and after a watchdog trip. The safe_entry cell then takes the four pad switches and NX from the sequencer, in the storage domain:
+The supervisor forces SAFE_H while VDD is absent, while EN is low, until the reference is ready, and after a watchdog trip. SAFE_H also resets the sequencer through its core shifter. The safe_entry cell then takes the four pad switches and NX from the sequencer, in the storage domain, through transmission gates that add almost no delay to the requests in normal operation:
 
-- A latch that is transparent while SAFE_H is low records which pad is grounded (SAY with NY or SAX with NX for PA, SBY with NY or SBX with NX for PB). RESET_H, the copy of SAFE_H that resets the sequencer through its core shifter, rises only after that latch has closed, so the sequencer's reset pattern never reaches the drivers outside SAFE.
-- The grounded pad's two switches close at once. The free pad's X switch opens only once the grounded pad's X gate is high, and NX closes only once the free pad's X gate is low, so the inductor current is caught at LX through the grounded pad and never through a short of the transducer to ground (design note on the order at LX). NY, PBAT and PINV keep their own drivers' SAFE inputs.
-- Both pads are discharged to ground through NMOS switches of about 0.9 kohm. A common-gate sensor on each pad, biased from a long PMOS for as long as a pad is still high, reports the pad below about 0.1 V (75 to 106 mV over the four corners), and only then do the free pad's NMOS halves close.
-- ENTRY_DONE_H rises when both pads have been reported low. SAFE_H is released only after that, with VDD present, EN high and the reference ready, and the sequencer starts in HOLD_P.
+- A pad is grounded while its Y switch and NY, or its X switch and NX, are closed. The cell reads this from the switch gates, not from the requests, so the sequencer's reset pattern and the level shifters' state with VDD absent play no part.
+- The grounded pad's two switches close at once. A closed X switch of the free pad stays closed until the grounded pad's X gate is high, and NX closes only once the free pad's X gate is low, so the inductor current is caught at LX through the grounded pad and the transducer is never shorted to ground (design note on the order at LX). NY, PBAT and PINV keep their own drivers' SAFE inputs.
+- Both pads are discharged to ground through NMOS switches of about 0.9 kohm. A common-gate sensor on each pad, biased from a long PMOS until both pads are grounded, reports the pad below about 0.1 V (75 to 106 mV over the four corners), and only then do the free pad's NMOS halves close. Once closed, the pad reads as grounded, which keeps them closed.
+- ENTRY_DONE_H rises when both pads are grounded. SAFE_H is released only after that, with VDD present, EN high and the reference ready, and the sequencer starts in HOLD_P.
 
 With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic).
 
