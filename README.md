@@ -19,20 +19,20 @@ The controller is built from duty-cycled comparators (a differentiator peak dete
 
 ## Results
 
-Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from the clean-clone `.ci/run` of commit 51d7b88, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The block figures come from `signoff sim` or `signoff run` of the named configuration on the same cells, by hand where a row says so.
+Every figure below comes from a schematic view (no block is drawn yet) and names the run that made it. The whole-macro figures come from the clean-clone `.ci/run` of commit 8692370, whose `signoff run -j 3 signoff/harvester.toml` ran harvester/harvest, harvester/startup and harvester/peak at their corners. The block figures come from `signoff sim` or `signoff run` of the named configuration on the same cells, by hand where a row says so.
 
 ### Whole macro
 
 | corner | net, INVEST 0 | net, INVEST 12 | gain | efficiency, INVEST 12 | controller | zcs residual | lowest pad | highest pad over VSTO | precharge | PB peak | clocks, INVEST 12 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 17.5 nJ | 35.7 nJ | 2.05 | 63.5% | 0.63 uW | 1.18% | -0.11 V | +0.05 V | 1.52 V | 2.53 V | 206 |
-| ss_cold | 16.4 nJ | 31.3 nJ | 1.91 | 64.5% | 0.41 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.35 V | 207 |
-| ss_hot | 17.3 nJ | 32.2 nJ | 1.86 | 62.6% | 0.45 uW | 2.32% | -0.11 V | +0.13 V | 1.34 V | 2.34 V | 207 |
-| ff_hot | 10.8 nJ | 31.2 nJ | 2.89 | 51.5% | 2.08 uW | 0.94% | -0.11 V | +0.05 V | 1.73 V | 2.72 V | 202 |
+| ss_cold | 16.4 nJ | 31.2 nJ | 1.91 | 64.5% | 0.42 uW | 2.37% | -0.11 V | +0.11 V | 1.37 V | 2.34 V | 207 |
+| ss_hot | 17.3 nJ | 32.2 nJ | 1.87 | 62.5% | 0.45 uW | 2.32% | -0.11 V | +0.13 V | 1.34 V | 2.34 V | 207 |
+| ff_hot | 10.8 nJ | 31.2 nJ | 2.89 | 51.4% | 2.09 uW | 0.93% | -0.11 V | +0.05 V | 1.73 V | 2.72 V | 202 |
 
-Both periods finish on their first settings at every corner, except the ff_hot period with investment, which finished on the second (1 us step cap). The sequencer's energy run at ss_hot stopped at its first clock edge on the first two settings and finished on the third. Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.8 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
+Both periods finish on their first settings at tt and ss_hot, and on the second (1 us step cap) at ss_cold and ff_hot. The sequencer's energy run finishes on its first settings at every corner. Against the run of commit 51d7b88, before the safe-entry cell, the table moved only in its last digit: the ss_cold net energy with investment (31.3 nJ then) and PB peak (2.35 V), the ss_hot gain (1.86) and efficiency (62.6%), and the ff_hot efficiency (51.5%), controller (2.08 uW) and residual (0.94%). Every pad, LY included, stays within the rails over both periods. The zero-current sensor now opens PBAT within 2.4% of the drain peak at every corner, so each investment starts at the current's zero and runs its whole INVEST time. That raises the precharge, and the source then delivers more energy, so the efficiency fell by 1.5 points at tt and 1.8 points at ff_hot while the net energy rose at three corners. The detector holds its own input after each transfer, so a period with investment runs about 205 clocks in place of about 320.
 
-The controller is 2.08 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there with INVEST 12 is 51.5%, 1.5 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. With investment off the efficiency at ff_hot is 47.9%, under the specification's 50% (10.80 nJ net of 22.52 nJ from the source, `signoff sim` of the harvest bench at ff_hot on commit 873456a, schematic). Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (725 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
+The controller is 2.09 uW at ff_hot, over the specification's 1.2 uW that holds at tt, and the efficiency there with INVEST 12 is 51.4%, 1.4 points over the specification's bound before any cell is drawn and under the 57% that we hold on the schematics. With investment off the efficiency at ff_hot is 47.9%, under the specification's 50% (10.78 nJ net of 22.52 nJ from the source). Of the 7.3 nJ that the controller draws in the ff_hot period, the sequencer's leakage with the clock stopped makes 3.3 nJ (724 nA at 1.32 V, from its transistor run). Of the rest, about 1.0 nJ is VCTL's idle draw in the holds and about 2.4 nJ the drivers' switching, mostly the switches' gate charge (the control draw less the idle currents, an estimate). The levers taken so far, and what each gave at ff_hot:
 
 | lever | controller at ff_hot | run |
 | --- | --- | --- |
@@ -45,9 +45,9 @@ Together with the new charge comparator (about +0.04 uW) they moved ff_hot from 
 
 What remains is the sequencer's leakage, which the kit's standard cells (one threshold flavour, no power-gating or retention cells) cannot cut by synthesis, and the switches' gate charge at 3.2 V of storage. Both need a change of the plan (a retention or power-gated sequencer, or a lower gate drive), and they stand in signoff/pending with their figures.
 
-In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.5 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 80.9%, 78.9%, 79.1% and 81.3% of CP's energy into storage. Phase 0 finished on its second settings at ss_cold and ff_hot. The ff_hot stop named the charge comparator's substrate PNP, which was static there, so the name was stale (design note on the whole-macro stops named Q1).
+In the startup bench the worse phase settles the reference within 5% in 75.9 us at tt, 105.5 us at ss_cold, 91.5 us at ss_hot and 52.1 us at ff_hot, and the first drain brings 81.4%, 79.3%, 79.1% and 81.5% of CP's energy into storage. Phase 0 finished on its third settings at tt and its second at ss_cold, and phase 180 on its second at ff_hot. The ff_hot stop named the charge comparator's substrate PNP, which was static there, so the name was stale (design note on the whole-macro stops named Q1).
 
-In the peak bench all 20 mismatch samples at tt fire within 0.05 to 1.89% of the true peak. A run by hand of the same detector before SBX's well moved fired 24 to 148 us after the peak.
+In the peak bench all 20 mismatch samples at tt fire within 0.16 to 2.38% of the true peak (0.05 to 1.89% before the safe-entry cell's sensors and soft switches loaded the pads). A run by hand of the same detector before SBX's well moved fired 24 to 148 us after the peak.
 
 The precharge is PB less PA when the clock stops after the dump, and the PB peak is the largest PB less PA before the negative drain. The controller figure counts the control line (VCTL), the core supply at the macro's VDD pin (level shifters and the buffers behind the sequencer's logic view) and the sequencer's own energy from its transistor netlist. The buffers stand in for the sequencer's output cells, which its transistor run already counts, so the figure is high by about 0.07 uW at ff_hot.
 
@@ -67,35 +67,36 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | sequencer netlist against its Icarus view | 0 mismatches | 0 at ss_hot; 0 at tt, ss_cold and ff_hot (doc/sequencer_corners.md) | interface/sequencer_netlist, schematic |
 | storage current with VDD absent, 3.3 V | at most 1 uA | 5.20 uA ff_hot (missed) | safety/vdd_absent, schematic, signoff run of commit 09dd94d |
 | clock cut in INVEST at ff_hot: inductor current, FAULT, pads | at most 100 mA, raised, -0.3 V to VSTO + 0.3 V | 39.7 mA, raised, -0.015 V to VSTO - 0.016 V | safety/clock_stop, schematic, signoff run of commit 09dd94d |
-| sequencer energy a clock, static current | static at most 100 nA | 0.79 pJ and 24.9 nA tt, 0.61 pJ and 3.0 nA ss_cold, 0.61 pJ and 10.7 nA ss_hot, 1.16 pJ and 725 nA ff_hot (missed) | harvester/harvest (sequencer run), schematic |
-| pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.13 V to VSTO + 0.26 V at every corner | power/drain, schematic |
-| the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic |
+| sequencer energy a clock, static current | static at most 100 nA | 0.72 pJ and 25.0 nA tt, 0.55 pJ and 3.1 nA ss_cold, 0.55 pJ and 10.8 nA ss_hot, 1.06 pJ and 724 nA ff_hot (missed) | harvester/harvest (sequencer run), schematic, CI run of commit 8692370 |
+| pads at every commutation in the sequencer's order, LY gaps at 5 to 38 mA and trips at ±1.4 mA, apart from the two runs below | -0.3 V to VSTO + 0.3 V | -0.16 V to VSTO + 0.26 V at every corner (-0.154 V at ff_hot, where it was -0.13 V before the safe-entry cell) | power/drain, schematic, CI run of commit 8692370 |
+| the same, drain of PA from 2.7 V (2.4 V at ss) | -0.3 V | PB -0.45 V tt, -0.48 V ss_cold, -0.50 V ss_hot, -0.19 V ff_hot (missed at three corners) | power/drain, schematic, CI run of commit 8692370 |
 | the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
 | watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.10 us ss_cold (missed), 2.64 us ss_hot; no value at ff_hot | power/supervisor, schematic, CI run of commit 51d7b88 |
-| SAFE entry in either hold with the free pad charged and at three points of a drain: lowest and highest pad, entry time | -0.3 V to VSTO + 0.3 V, at most 300 us | -0.128 V and VSTO + 0.026 V, 110.7 us tt; -0.113 V and VSTO + 0.011 V, 125.7 us ss_cold; -0.132 V and VSTO - 0.0002 V, 152.9 us ss_hot; -0.146 V and VSTO - 0.278 V, 89.3 us ff_hot | power/safe_entry, schematic, signoff sim by hand |
+| SAFE entry in either hold with the free pad charged and at three points of a drain: lowest and highest pad, entry time | -0.3 V to VSTO + 0.3 V, at most 300 us | -0.129 V and VSTO + 0.083 V, 110.6 us tt; -0.113 V and VSTO + 0.036 V, 125.6 us ss_cold; -0.132 V and VSTO + 0.064 V, 152.7 us ss_hot; -0.147 V and VSTO - 0.380 V, 89.2 us ff_hot | power/safe_entry, schematic, CI run of commit 8692370 |
+| SAFE held after EN returns while the entry is not over | SAFE_H at least 2.0 V | held at tt, ss_cold and ss_hot; no value at ff_hot, as for every supervisor row there | power/supervisor, schematic, CI run of commit 8692370 |
 | sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 at tt | interface/sequencer_views, CI run of commit 51d7b88 |
 
-The drain, supervisor, delivery, halt, detector and sequencer rows were also met or missed as listed in the clean-clone CI run of commit 51d7b88, where the drain and supervisor figures are the same as above. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
+The drain, supervisor, delivery, halt, detector and sequencer rows were also met or missed as listed in the clean-clone CI run of commit 8692370. The drain bench's operating point now converges at ss_cold (design note on the safe-entry cell's simulation cost). `make crossings` runs each block's shortest benches at the crossings of the specification's ranges and writes doc/crossings.md.
 
 ### CPU time
 
-CI must finish within 200 minutes of CPU. The clean-clone `.ci/run` of commit 51d7b88 took 180.3 minutes of CPU (printed at its end) and 50 minutes on 8 cores. The figures below come from that run, where the bench prints its own CPU time as cpu_s, and from runs by hand where it does not.
+CI must finish within 200 minutes of CPU, so that a 2-core machine stays within CI's 120 minutes. The clean-clone `.ci/run` of commit 8692370 took 220.0 minutes of CPU (printed at its end) and 59 minutes on 8 cores, over that bound and listed in signoff/pending (155.1 minutes for commit 49c2637, before the safe-entry cell, whose devices every whole-macro run and the drain bench now carry; design note on its simulation cost). The figures below come from that run, where the bench prints its own CPU time as cpu_s, and from runs by hand where it does not.
 
 | bench | CPU | runs in CI | note |
 | --- | --- | --- | --- |
-| harvest (two periods and the sequencer run, side by side) | 15.1 min tt, 16.4 min ss_cold, 16.5 min ss_hot, 21.7 min ff_hot | 4 | the ff_hot invested period and the ss_hot sequencer run needed further settings; the sequencer run clocks the reset count only, about 90 s |
-| startup (two phases side by side) | 9.6 min tt, 11.0 min ss_cold, 7.7 min ss_hot, 8.7 min ff_hot | 4 | phase 0 needed its second settings at ss_cold and ff_hot |
-| peak (one sample) | 51 to 65 s, 19.2 min for the 20 | 20 | |
-| sequencer_netlist | 12.0 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners | 1 | 38 clocks on transistors with a 10 ns step cap |
-| drain | 105 to 118 s | 4 | 18 transients a corner |
+| harvest (two periods and the sequencer run, side by side) | 18.1 min tt, 22.2 min ss_cold, 18.1 min ss_hot, 23.4 min ff_hot | 4 | both periods needed their second settings at ss_cold and ff_hot |
+| startup (two phases side by side) | 12.6 min tt, 12.3 min ss_cold, 10.4 min ss_hot, 10.5 min ff_hot | 4 | phase 0 needed its third settings at tt and its second at ss_cold, phase 180 its second at ff_hot |
+| peak (one sample) | 81 to 103 s, 29.8 min for the 20 | 20 | |
+| sequencer_netlist | 11.4 min at ss_hot; 11.5 tt, 11.1 ss_cold, 10.6 ff_hot in make sequencer-corners (before the reset change) | 1 | 38 clocks on transistors with a 10 ns step cap |
+| drain | 198 to 251 s | 4 | 18 transients a corner |
 | halt | 10 to 12 s, by hand | 4 and 60 samples | |
 | detector | 40 s, by hand | 4 | 20 samples in make detector-seeds |
 | delivery | 18 s, by hand | 4 and 20 samples | |
-| sequencer_views | 19 s | 1 | |
-| safe_entry | 114 to 130 s, by hand | 4 | six transients of 310 us a corner |
+| sequencer_views | 16 s, by hand | 1 | |
+| safe_entry | 72 to 81 s | 4 | six transients of 310 us a corner |
 | reference, level_shift, sensor_idle, switch, supervisor | under 5 s each | 4 each | |
-| vdd_absent, clock_stop | 53 s and 209 s, by hand | 1 each, at ff_hot | |
-| en_drop | the 5-minute limit | 1, at ff_hot | its first leg stops at 1.893 ms, and the second does not finish within the limit |
+| vdd_absent, clock_stop | 71 s and 233 s | 1 each, at ff_hot | |
+| en_drop | 162 s | 1, at ff_hot | its first leg stops at 0.808 ms, before its trigger |
 
 CI runs the harvester configuration on a third of the cores, because each whole-macro command bench runs up to three ngspice processes.
 
