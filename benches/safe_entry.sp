@@ -67,17 +67,9 @@ foreach case 1 2 3 4 5 6
   alterparam case = $case
   reset
   tran 5n 310u 0 2u
-  let tsafe = 1u
-  if ($case = 3) | ($case = 6)
-    let tsafe = 2.2u
-  end
-  if $case = 4
-    let tsafe = 3.2u
-  end
-  if $case = 5
-    let tsafe = 1.3u
-  end
   let v_sto = v(VSTO)[0]
+  let half = v_sto/2
+  meas tran tsafe when v(safe_src)=$&half rise=1
 
   * PADS FROM SAFE ON
   foreach pad PA PB LX LY
@@ -93,7 +85,6 @@ foreach case 1 2 3 4 5 6
   end
 
   * ENTRY TIME AND FINAL STATE
-  let half = v_sto/2
   meas tran tdone when v(ENTRY_DONE_H)=$&half rise=1
   let entry_us = (tdone - tsafe)*1e6
   if entry_us > entry_worst
