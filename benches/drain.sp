@@ -94,9 +94,11 @@ rtrip trip_src TRIP_H 1k
 
 * DUT
 xdut PA PB LX LY VSTO_ps VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G ENTRY_DONE_H power_stage
++ PBAT_G PINV_G ENTRY_DONE_H SAFE_TAKEN_H power_stage
 * the supervisor's input
 cdone ENTRY_DONE_H 0 10f
+* the SAFE core shifter's input with its wire
+ctaken SAFE_TAKEN_H 0 310f
 vsto_pin VSTO_ps VSTO 0
 
 .control

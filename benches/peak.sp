@@ -51,9 +51,11 @@ rsafe SAFE_H 0 1k
 rtrip TRIP_H 0 1k
 
 xps PA PB LX LY VSTO VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G ENTRY_DONE_H power_stage
++ PBAT_G PINV_G ENTRY_DONE_H SAFE_TAKEN_H power_stage
 * the supervisor's input
 cdone ENTRY_DONE_H 0 10f
+* the SAFE core shifter's input with its wire
+ctaken SAFE_TAKEN_H 0 310f
 xref EN_H READY_H VBN VBP VCTL 0 bias_reference
 xdet PA PB RUN_H PEAK_H FALL_H VBN VBP VCTL 0 peak_detector
 * the other bias users, about eight mirror gates on each line

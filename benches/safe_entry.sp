@@ -51,9 +51,11 @@ rsafe safe_src SAFE_H 1k
 * SAFE_H wire and the supervisor's input
 csafe SAFE_H 0 300f
 cdone ENTRY_DONE_H 0 10f
+* the SAFE core shifter's input with its wire
+ctaken SAFE_TAKEN_H 0 310f
 
 xdut PA PB LX LY VSTO VCTL 0 SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H
-+ PBAT_G PINV_G ENTRY_DONE_H power_stage
++ PBAT_G PINV_G ENTRY_DONE_H SAFE_TAKEN_H power_stage
 
 .control
 save v(PA) v(PB) v(LX) v(LY) v(VSTO) v(SAFE_H) v(ENTRY_DONE_H) i(vctl)

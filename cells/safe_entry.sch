@@ -24,8 +24,9 @@ C {opin.sym} 0 320 0 0 {name=p17 lab=SAY_S}
 C {opin.sym} 0 340 0 0 {name=p18 lab=SBY_S}
 C {opin.sym} 0 360 0 0 {name=p19 lab=NX_S}
 C {opin.sym} 0 380 0 0 {name=p20 lab=DONE_H}
-C {iopin.sym} 0 400 0 0 {name=p21 lab=VCTL}
-C {iopin.sym} 0 420 0 0 {name=p22 lab=VSS}
+C {opin.sym} 0 400 0 0 {name=p21 lab=TAKEN_H}
+C {iopin.sym} 0 420 0 0 {name=p22 lab=VCTL}
+C {iopin.sym} 0 440 0 0 {name=p23 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 520 0 0 {name=MN_sb l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l0_0 lab=safe_b}
 C {lab_pin.sym} 180 520 0 0 {name=l0_1 lab=SAFE_H}
@@ -580,3 +581,25 @@ C {lab_pin.sym} 960 2600 0 0 {name=l107_429 lab=safe_d}
 C {lab_pin.sym} 1000 2630 0 0 {name=l107_430 lab=VSS}
 C {lab_pin.sym} 1000 2600 0 0 {name=l107_431 lab=VSS}
 T {soft discharge of PB, about 0.9 kohm} 940 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2760 0 0 {name=MN_tk0 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2730 0 0 {name=l108_432 lab=taken_b}
+C {lab_pin.sym} 180 2760 0 0 {name=l108_433 lab=safe_d}
+C {lab_pin.sym} 220 2790 0 0 {name=l108_434 lab=VSS}
+C {lab_pin.sym} 220 2760 0 0 {name=l108_435 lab=VSS}
+T {the sequencer's reset follows the select, so its reset pattern never reaches a request gate} 160 2805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 2760 0 0 {name=MP_tk0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 2790 0 0 {name=l109_436 lab=taken_b}
+C {lab_pin.sym} 440 2760 0 0 {name=l109_437 lab=safe_d}
+C {lab_pin.sym} 480 2730 0 0 {name=l109_438 lab=VCTL}
+C {lab_pin.sym} 480 2760 0 0 {name=l109_439 lab=VCTL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2760 0 0 {name=MN_tk1 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2730 0 0 {name=l110_440 lab=TAKEN_H}
+C {lab_pin.sym} 700 2760 0 0 {name=l110_441 lab=taken_b}
+C {lab_pin.sym} 740 2790 0 0 {name=l110_442 lab=VSS}
+C {lab_pin.sym} 740 2760 0 0 {name=l110_443 lab=VSS}
+T {drives the line to the SAFE core shifter, about 300 fF} 680 2805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 2760 0 0 {name=MP_tk1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 2790 0 0 {name=l111_444 lab=TAKEN_H}
+C {lab_pin.sym} 960 2760 0 0 {name=l111_445 lab=taken_b}
+C {lab_pin.sym} 1000 2730 0 0 {name=l111_446 lab=VCTL}
+C {lab_pin.sym} 1000 2760 0 0 {name=l111_447 lab=VCTL}

@@ -73,9 +73,12 @@ T {NX_S} 55 84 0 1 0.18 0.18 {}
 B 5 77.5 107.5 82.5 112.5 {name=DONE_H dir=out sim_pinnumber=20}
 L 4 60 110 80 110 {}
 T {DONE_H} 55 104 0 1 0.18 0.18 {}
-B 5 77.5 127.5 82.5 132.5 {name=VCTL dir=inout sim_pinnumber=21}
+B 5 77.5 127.5 82.5 132.5 {name=TAKEN_H dir=out sim_pinnumber=21}
 L 4 60 130 80 130 {}
-T {VCTL} 55 124 0 1 0.18 0.18 {}
-B 5 77.5 147.5 82.5 152.5 {name=VSS dir=inout sim_pinnumber=22}
+T {TAKEN_H} 55 124 0 1 0.18 0.18 {}
+B 5 77.5 147.5 82.5 152.5 {name=VCTL dir=inout sim_pinnumber=22}
 L 4 60 150 80 150 {}
-T {VSS} 55 144 0 1 0.18 0.18 {}
+T {VCTL} 55 144 0 1 0.18 0.18 {}
+B 5 77.5 167.5 82.5 172.5 {name=VSS dir=inout sim_pinnumber=23}
+L 4 60 170 80 170 {}
+T {VSS} 55 164 0 1 0.18 0.18 {}

@@ -90,12 +90,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - S2
      - Entering SAFE during a hold closes every bridge switch across the charged transducer, and the grounded pad is driven below ground.
      - breaks the circuit
-     - A storage-domain cell reads from the switch gates which pad is grounded and keeps that pad's switches closed. The free pad is discharged through about 0.9 kohm, and its switches close only once a sensor reports it below about 0.1 V. SAFE is released only after that. The sequencer is reset by SAFE alone, and EN acts on it only through SAFE.
-     - power configuration, bench safe_entry (both holds with the free pad at up to 2.6 V, three points of a drain; pads, entry time, final state) and the supervisor bench (SAFE held until the entry is over)
+     - A storage-domain cell reads from the switch gates which pad is grounded and keeps that pad's switches closed. The free pad is discharged through about 0.9 kohm, and its switches close only once a sensor reports it below about 0.1 V. SAFE is released only after that. The sequencer is reset by the cell's SAFE_TAKEN_H, which rises once the cell's select has taken the switches over, so its reset pattern cannot reach them; EN acts on it only through SAFE.
+     - power configuration, bench safe_entry (both holds with the free pad at up to 2.6 V, three points of a drain; pads, entry time, final state) and the supervisor bench (SAFE held until the entry is over); safety configuration, bench hold_entry (EN falling in HOLD_N in the whole macro, every corner)
    * - S3
      - VDD dips with EN held high, the sequencer wakes in an arbitrary state and SAFE is released into it.
      - breaks the circuit
-     - SAFE resets the sequencer asynchronously, and SAFE is released only once VDD is present, EN is high and the reference is ready.
+     - SAFE resets the sequencer asynchronously, through the safe-entry cell once it has taken the switches over (S2), and SAFE is released only once VDD is present, EN is high and the reference is ready.
      - safety configuration, bench vdd_absent (VDD absent then ramped). A dip with EN held high is not run yet.
    * - S4
      - The driver gap at LX leaves the inductor current no path, so LX leaves the rails at every current-interrupting change.
@@ -107,6 +107,11 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - breaks the circuit
      - A halt bench holds the trip to 3.22 to 3.30 V.
      - control configuration, bench halt at every corner and over 20 mismatch samples at three corners. A halted period on transistors is not run yet.
+   * - S6
+     - Reset from SAFE_H, the sequencer's reset pattern passed the cell's select before it switched: in HOLD_N SBY closed and PA fell to -0.40 V at tt.
+     - breaks the circuit
+     - The sequencer is reset from the cell once its select has switched (S2).
+     - safety configuration, bench hold_entry
 
 Review of the first cut
 -----------------------

@@ -2,6 +2,7 @@
 .subckt controller PA PB LY VSTO VCTL VDD VSS CLK EN INVEST0 INVEST1 INVEST2 INVEST3
 + QUARTER0 QUARTER1 QUARTER2 QUARTER3 QUARTER4 QUARTER5 CLK_REQ FULL FAULT
 + SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H
++ SAFE_TAKEN_H
 
 * BIAS AND SUPERVISION
 xen EN EN_H VDD VCTL VSS level_up
@@ -18,7 +19,9 @@ xdpeak PEAK_H peak VDD VSS level_down
 xdfall FALL_H falling VDD VSS level_down
 xdtrip TRIP_H zcs_done VDD VSS level_down
 xdfull FULL_H full_in VDD VSS level_down
-xdsafe SAFE_H safe VDD VSS level_down
+* The sequencer is reset once the safe-entry cell has taken over the pad
+* switches and NX, not by SAFE_H itself.
+xdsafe SAFE_TAKEN_H safe VDD VSS level_down
 xdfault FAULT_H FAULT VDD VSS level_down
 
 * SEQUENCER
@@ -46,4 +49,6 @@ cvbn VBN VSS 150f
 cvbp VBP VCTL 150f
 * SAFE_H runs across the driver array to the safe-entry cell
 cw_safe SAFE_H VSS 300f    $ wire estimate 300 fF
+* SAFE_TAKEN_H runs back from the safe-entry cell to the core shifter
+cw_taken SAFE_TAKEN_H VSS 300f    $ wire estimate 300 fF
 .ends controller

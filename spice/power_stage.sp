@@ -1,12 +1,14 @@
 .subckt power_stage PA PB LX LY VSTO VCTL VSS SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H
-+ SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H
++ SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H SAFE_TAKEN_H
 
 * SAFE ENTRY
 * Under SAFE the pad switches and NX follow the entry cell, not the sequencer.
 * The grounded pad's switches stay closed, the free pad's close only after its
 * soft discharge, and NX waits for the free pad's X switch to open.
+* SAFE_TAKEN_H rises once the cell's select has passed to its own states and
+* resets the sequencer, so the reset pattern never reaches a request gate.
 xentry SAFE_H SAX_H SBX_H SAY_H SBY_H NX_H PA PB sax_g sbx_gn say_g sby_g nx_g ny_g
-+ sax_req sbx_req say_req sby_req nx_req ENTRY_DONE_H VCTL VSS safe_entry
++ sax_req sbx_req say_req sby_req nx_req ENTRY_DONE_H SAFE_TAKEN_H VCTL VSS safe_entry
 
 * DRIVERS
 * The pad switches' and NX's SAFE inputs are tied low, and NY closes under SAFE

@@ -15,7 +15,7 @@ PORTS = {
     "level_down": "IN_H OUT VDD VSS",
     "supervisor": "VDD EN_H READY_H ENTRY_DONE_H PBAT_G PINV_G SAFE_H FAULT_H VBN VBP VCTL VSS",
     "safe_entry": ("SAFE_H SAX_H SBX_H SAY_H SBY_H NX_H PA PB SAX_G SBX_G SAY_G SBY_G NX_G NY_G "
-                   "SAX_S SBX_S SAY_S SBY_S NX_S DONE_H VCTL VSS"),
+                   "SAX_S SBX_S SAY_S SBY_S NX_S DONE_H TAKEN_H VCTL VSS"),
 }
 
 
@@ -36,7 +36,7 @@ def test_leaf_cell_ports(cell):
 def test_power_stage_ports():
     ports = subckt_ports(ROOT / "spice" / "power_stage.sp", "power_stage")
     assert ports == ("PA PB LX LY VSTO VCTL VSS SAX_H SBX_H SAY_H SBY_H NX_H NY_H PBAT_H PINV_H "
-                     "SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H").split()
+                     "SAFE_H TRIP_H PBAT_G PINV_G ENTRY_DONE_H SAFE_TAKEN_H").split()
 
 
 def test_sequencer_ports():

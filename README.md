@@ -73,6 +73,7 @@ The precharge is PB less PA when the clock stops after the dump, and the PB peak
 | the same, 37 mA into DUMP | -0.3 V | LY -0.06 V tt, -0.28 V ss_cold, -0.42 V ss_hot (missed), -0.07 V ff_hot | power/drain, schematic |
 | watchdog, PBAT and PINV timed separately | 1.5 to 3 us | 2.02 us tt, 3.10 us ss_cold (missed), 2.64 us ss_hot; no value at ff_hot | power/supervisor, schematic, CI run of commit 51d7b88 |
 | SAFE entry in either hold with the free pad charged and at three points of a drain: lowest and highest pad, entry time | -0.3 V to VSTO + 0.3 V, at most 300 us | -0.129 V and VSTO + 0.083 V, 110.6 us tt; -0.113 V and VSTO + 0.036 V, 125.6 us ss_cold; -0.132 V and VSTO + 0.064 V, 152.7 us ss_hot; -0.147 V and VSTO - 0.380 V, 89.2 us ff_hot | power/safe_entry, schematic, CI run of commit 8692370 |
+| EN falling in HOLD_N in the whole macro, PB charged, the requests through the supervisor, the SAFE core shifter, the sequencer with its transistor reset delay and the request shifters: lowest and highest pad, entry time | -0.3 V to VSTO + 0.3 V, at most 300 us | -0.039 V and VSTO - 0.76 V, 95.2 us tt; -0.033 V and VSTO - 0.65 V, 110.0 us ss_cold; -0.047 V and VSTO - 1.05 V, 82.4 us ff_hot; ss_hot not run by hand | safety/hold_entry, schematic, signoff sim by hand at tt, ss_cold and ff_hot |
 | SAFE held after EN returns while the entry is not over | SAFE_H at least 2.0 V | held at tt, ss_cold and ss_hot; no value at ff_hot, as for every supervisor row there | power/supervisor, schematic, CI run of commit 8692370 |
 | sequencer logic views, XSPICE against Icarus | 0 mismatches | 0 at tt | interface/sequencer_views, CI run of commit 51d7b88 |
 
@@ -111,14 +112,14 @@ Every change of the bridge is made in the storage domain, inside the switch driv
 
 ## Safe state
 
-The supervisor forces SAFE_H while VDD is absent, while EN is low, until the reference is ready, and after a watchdog trip. SAFE_H also resets the sequencer through its core shifter. The safe_entry cell then takes the four pad switches and NX from the sequencer, in the storage domain, through transmission gates that add almost no delay to the requests in normal operation:
+The supervisor forces SAFE_H while VDD is absent, while EN is low, until the reference is ready, and after a watchdog trip. The safe_entry cell then takes the four pad switches and NX from the sequencer, in the storage domain, through transmission gates that add almost no delay to the requests in normal operation. Once its select has passed them to its own states, the cell raises SAFE_TAKEN_H, and only that resets the sequencer, through its core shifter. The sequencer's reset pattern, which requests SBY whatever state it interrupts, therefore reaches the transmission gates only after they have shut it out, however fast the logic is:
 
-- A pad is grounded while its Y switch and NY, or its X switch and NX, are closed. The cell reads this from the switch gates, not from the requests, so the sequencer's reset pattern and the level shifters' state with VDD absent play no part.
+- A pad is grounded while its Y switch and NY, or its X switch and NX, are closed. The cell reads this from the switch gates, not from the requests, so the level shifters' state with VDD absent plays no part.
 - The grounded pad's two switches close at once. A closed X switch of the free pad stays closed until the grounded pad's X gate is high, and NX closes only once the free pad's X gate is low, so the inductor current is caught at LX through the grounded pad and the transducer is never shorted to ground (design note on the order at LX). NY, PBAT and PINV keep their own drivers' SAFE inputs.
 - Both pads are discharged to ground through NMOS switches of about 0.9 kohm. A common-gate sensor on each pad, biased from a long PMOS until both pads are grounded, reports the pad below about 0.1 V (75 to 106 mV over the four corners), and only then do the free pad's NMOS halves close. Once closed, the pad reads as grounded, which keeps them closed.
 - ENTRY_DONE_H rises when both pads are grounded. SAFE_H is released only after that, with VDD present, EN high and the reference ready, and the sequencer starts in HOLD_P.
 
-With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic).
+With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic). With EN falling in HOLD_N in the whole macro, PB at about 1.9 V and the sequencer's own reset pattern arriving through its shifters, the pads stay within -0.047 V and VSTO - 0.65 V and the entry takes 82 to 110 us (safety/hold_entry, schematic, signoff sim by hand at tt, ss_cold and ff_hot).
 
 ## How the whole-macro figures are made
 
@@ -127,6 +128,7 @@ The harvest and startup benches are command benches (benches/harvest.py and benc
 - The whole macro runs on transistors, except the sequencer, whose synthesized gate-level netlist (the one the flow places) runs as XSPICE digital primitives, one to four for each kit cell (rtl/xspice_view.py writes build/sequencer_xspice.sp). Bridges at half the core supply carry its inputs, and each output reaches its level shifter through one kit buffer on transistors. An earlier view ran the same netlist in Icarus through d_cosim (benches/sequencer_icarus.sp), which cannot take back a time step that ngspice rejects. The netlist bench still compares the Icarus view with the transistor netlist, and the sequencer_views bench compares the two views (`make views`).
 - The harvest bench runs one period with INVEST 0 and one with INVEST 12. Each starts from zero with the supplies ramping, and its window opens 20 us ahead of the first positive-peak drain and lasts 3.5 ms. The run stops at the end of the window. Energy into storage and the control draw are read across 1 mohm ammeters in the storage and control lines.
 - The sequencer's logic view draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
+- The hold_entry bench (benches/hold_entry.py) runs the whole macro with INVEST 12 and pulls EN low 0.67 ms after the first positive-peak drain begins. Its view of the sequencer (benches/fixture_late_reset.sp) passes SAFE to the logic late by the difference between the transistor netlist's delay from SAFE to the reset pattern's SBY request and the XSPICE view's own: 198 ps at tt, 544 ps at ss_cold and ss_hot, 38 ps at ff_hot (runs by hand on a copy of the sequencer netlist bench with SAFE raised again in HOLD_N; the ss_hot transistor run stopped on a small timestep, so ss_hot takes ss_cold's figure). The other whole-macro benches run the plain view.
 - A whole-macro run that stops on a small timestep is repeated with the step capped at 1 us in place of 2 us, then with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and last with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
 
 ## Getting started
