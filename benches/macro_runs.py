@@ -25,11 +25,17 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 # with a small timestep is repeated with the step capped at 1 us, which got past
 # the DRAIN_P to DELIVER_P change at ff_hot and the first delivery of startup's
 # phase 180 at ss_hot; then with tighter charge and voltage tolerances, where the
-# stop often moves; and last with trapezoidal integration.
+# stop often moves; then with trapezoidal integration; then with gmin at 1e-14
+# in place of ngspice's 1e-12, and last with the step capped at 0.5 us. The last
+# two got the harvest bench's tt runs past the charge comparator's PNP at 16.2 us,
+# as the core supply ramps, where the four before stopped (0.5 us was tried on
+# the INVEST 0 run only).
 ATTEMPTS = (".param step_cap=2u",
             ".param step_cap=1u",
             ".param step_cap=2u\n.option chgtol=2e-16 vntol=1e-5",
-            ".param step_cap=2u\n.option method=trap")
+            ".param step_cap=2u\n.option method=trap",
+            ".param step_cap=2u\n.option gmin=1e-14",
+            ".param step_cap=0.5u")
 FAILURE = re.compile(r"timestep too small|simulation aborted|^Error|iteration limit",
                      re.IGNORECASE | re.MULTILINE)
 

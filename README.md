@@ -119,7 +119,7 @@ The supervisor forces SAFE_H while VDD is absent, while EN is low, until the ref
 - Both pads are discharged to ground through NMOS switches of about 0.9 kohm. A common-gate sensor on each pad, biased from a long PMOS until both pads are grounded, reports the pad below about 0.1 V (75 to 106 mV over the four corners), and only then do the free pad's NMOS halves close. Once closed, the pad reads as grounded, which keeps them closed.
 - ENTRY_DONE_H rises when both pads are grounded. SAFE_H is released only after that, with VDD present, EN high and the reference ready, and the sequencer starts in HOLD_P.
 
-With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic). With EN falling in HOLD_N in the whole macro, PB at about 1.9 V and the sequencer's own reset pattern arriving through its shifters, the pads stay within -0.047 V and VSTO - 0.65 V and the entry takes 82 to 110 us (safety/hold_entry, schematic, signoff sim by hand at tt, ss_cold and ff_hot).
+With the free pad at up to 2.6 V on 22 nF the entry takes 89 to 153 us (power/safe_entry, schematic). With EN falling in HOLD_N in the whole macro, PB at about 1.9 V and the sequencer's own reset pattern arriving through its shifters, the pads stay between -0.047 V and VSTO - 0.65 V and the entry takes 82 to 110 us (safety/hold_entry, schematic, signoff sim by hand at tt, ss_cold and ff_hot).
 
 ## How the whole-macro figures are made
 
@@ -129,7 +129,7 @@ The harvest and startup benches are command benches (benches/harvest.py and benc
 - The harvest bench runs one period with INVEST 0 and one with INVEST 12. Each starts from zero with the supplies ramping, and its window opens 20 us ahead of the first positive-peak drain and lasts 3.5 ms. The run stops at the end of the window. Energy into storage and the control draw are read across 1 mohm ammeters in the storage and control lines.
 - The sequencer's logic view draws nothing, so its own energy comes from its transistor netlist alone at the same corner (benches/sequencer_energy.sp): the energy of ten counting clocks and the static current with the clock stopped. The bench scales them by the clocks counted in each window and the window's length, and adds them to the control draw. Net energy is the energy into storage less that total, and the controller power is the total over the window.
 - The hold_entry bench (benches/hold_entry.py) runs the whole macro with INVEST 12 and pulls EN low 0.67 ms after the first positive-peak drain begins. Its view of the sequencer (benches/fixture_late_reset.sp) passes SAFE to the logic late by the difference between the transistor netlist's delay from SAFE to the reset pattern's SBY request and the XSPICE view's own: 198 ps at tt, 544 ps at ss_cold and ss_hot, 38 ps at ff_hot (runs by hand on a copy of the sequencer netlist bench with SAFE raised again in HOLD_N; the ss_hot transistor run stopped on a small timestep, so ss_hot takes ss_cold's figure). The other whole-macro benches run the plain view.
-- A whole-macro run that stops on a small timestep is repeated with the step capped at 1 us in place of 2 us, then with chgtol 2e-16 and vntol 10 uV, where the stop often moves, and last with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
+- A whole-macro run that stops on a small timestep is repeated with the step capped at 1 us in place of 2 us, then with chgtol 2e-16 and vntol 10 uV, where the stop often moves, then with trapezoidal integration, which agreed with gear within 0.1% on the energies of a period where both finished (the design note on the trapezoidal attempt), then with gmin 1e-14 and last with the step capped at 0.5 us (design note on the power-up stop at 16.2 us). The bench prints which attempt gave its figures, and every attempt's log stays in the run folder.
 
 ## Getting started
 
