@@ -76,9 +76,6 @@ echo "view_safe_to_sby_ps = $&view_safe_to_sby_ps"
 echo "pad_low_v = $&pad_low_v"
 echo "pad_over_v = $&pad_over_v"
 echo "entry_us = $&entry_us"
-
-* CPU TIME
-set dol = "$"
-shell ps -o times -p $dol{PPID} | tail -n 1 | xargs echo cpu_s =
+rusage totcputime
 .endc
 .end
